@@ -1,0 +1,66 @@
+# Transition levels of the analog core
+
+source [file join [pwd] scripts core_bench.tcl]
+
+set dir [setting SIGNOFF_DIR]
+set period 5.0
+set warmup 8
+set points 3
+set rounds 3
+set span 0.012
+set taps {1 2 3 4 5 6 7}
+set samples [expr {7 * ($points + 2)}]
+
+set deckPath [file join $dir levels.sp]
+write_deck $deckPath [core_deck "ravslice transition levels" $taps $samples $period $warmup 7]
+set session [::spice::start $deckPath [file join $dir levels.log]]
+
+# Interleave the taps so that each sample follows another tap's
+proc levels_runner {trials} {
+    global session period warmup taps samples
+    set count [llength [lindex $trials 0]]
+    set values {}
+    set watch {}
+    for {set i 0} {$i < $count} {incr i} {
+        foreach k $taps values_k $trials {
+            lappend values [lindex $values_k $i]
+            lappend watch $k
+        }
+    }
+    set filler [lindex $values end]
+    while {[llength $values] < $samples} {
+        lappend values $filler
+    }
+    set decided [run_staircase $session [lrange $values 0 [expr {[llength $watch] - 1}]] $watch $period $warmup]
+    set decisions {}
+    foreach k $taps {
+        set list_k {}
+        foreach d $decided w $watch {
+            if {$w == $k} {
+                lappend list_k $d
+            }
+        }
+        lappend decisions $list_k
+    }
+    return $decisions
+}
+
+set brackets {}
+foreach k $taps {
+    lappend brackets [list [expr {[ideal_tap $k] - $span}] [expr {[ideal_tap $k] + $span}]]
+}
+lassign [::search::thresholds levels_runner $brackets $points $rounds] levels crossings
+::spice::stop $session
+
+# Report each level against its ideal tap
+set worst 0.0
+foreach k $taps level $levels {
+    set error [expr {1000.0 * ($level - [ideal_tap $k])}]
+    puts [format "level%d_mv = %.2f" $k [expr {1000.0 * $level}]]
+    puts [format "error%d_mv = %.2f" $k $error]
+    if {abs($error) > $worst} {
+        set worst [expr {abs($error)}]
+    }
+}
+puts [format "nonmonotone = %d" $crossings]
+puts [format "error_mv = %.2f" $worst]

@@ -1,0 +1,40 @@
+# Offset of one slice after auto-zero
+
+source [file join [pwd] scripts core_bench.tcl]
+
+set dir [setting SIGNOFF_DIR]
+set period 5.0
+set warmup 8
+set points 7
+set rounds 3
+set span 0.03
+set tap 4
+set samples [expr {$points + 2}]
+
+set deckPath [file join $dir offset.sp]
+write_deck $deckPath [core_deck "ravslice slice offset" [list $tap] $samples $period $warmup 1]
+set session [::spice::start $deckPath [file join $dir offset.log]]
+
+proc offset_runner {trials} {
+    global session period warmup tap
+    set values [lindex $trials 0]
+    set watch [lrepeat [llength $values] $tap]
+    return [list [run_staircase $session $values $watch $period $warmup]]
+}
+
+# Search at each bias code against the tap's own voltage
+foreach code {1 7} {
+    foreach bit {2 1 0} {
+        ::spice::send $session "alterparam code$bit=[expr {($code >> $bit) & 1}]"
+    }
+    set reference [ideal_tap $tap]
+    lassign [::search::thresholds offset_runner [list [list [expr {$reference - $span}] [expr {$reference + $span}]]] $points $rounds] levels crossings
+    set tapVolts [measure_at $session "v(TAP$tap)" [format %.4gn [expr {2.0 + $warmup * $period}]]]
+    set offset($code) [expr {1000.0 * ([lindex $levels 0] - $tapVolts)}]
+    set crossed($code) $crossings
+}
+::spice::stop $session
+
+puts [format "vos_code7_mv = %.3f" $offset(7)]
+puts [format "nonmonotone = %d" [expr {$crossed(1) + $crossed(7)}]]
+puts [format "vos_mv = %.3f" $offset(1)]

@@ -1,0 +1,142 @@
+// ravslice conversion control
+
+module ctrl #(
+    // Rising CLK edges counted after the reset release, set for code 1 at the slowest corner
+    parameter int WAKE_CYCLES = 3
+) (
+    input  logic       clk,
+    input  logic       pd,
+    input  logic [7:1] therm,
+    output logic       cclk,
+    output logic [2:0] code,
+    output logic       valid
+);
+
+    localparam int COUNT_WIDTH = $clog2(WAKE_CYCLES + 1);
+
+    // Gate the clock entry
+    // PD holds this gate's output low, so nothing behind it toggles in power-down. The gate
+    // is a fixed kit cell (and2b) because a mapping with CLK on an inverted input would put a
+    // toggling inverter inside the cell.
+    logic clk_entry, clk_gated;
+    ctrl_clock_entry entry_gate (.A_N(pd), .B(clk), .X(clk_entry));
+    ctrl_clock_buffer entry_buffer (.A(clk_entry), .X(clk_gated));
+
+    // Synchronise the reset release
+    // The synchroniser runs on the falling edge, so the rising edge that the entry gate
+    // passes when PD falls while CLK is high never clocks a flop out of reset.
+    logic [1:0] sync;
+    logic       run_n;
+
+    always_ff @(negedge clk_gated or posedge pd)
+        if (pd)
+            sync <= 2'b00;
+        else
+            sync <= {sync[0], 1'b1};
+
+    assign run_n = ~sync[1];
+
+    // Count the wake-up cycles
+    logic [COUNT_WIDTH-1:0] count;
+    logic                   counted;
+
+    always_ff @(posedge clk_gated or posedge run_n)
+        if (run_n)
+            count <= '0;
+        else if (!counted)
+            count <= count + 1'b1;
+
+    assign counted = (count == COUNT_WIDTH'(WAKE_CYCLES));
+
+    // Enable the slice clock while CLK is low
+    logic enable;
+
+    always_ff @(negedge clk_gated or posedge run_n)
+        if (run_n)
+            enable <= 1'b0;
+        else
+            enable <= counted;
+
+    logic cclk_int;
+    assign cclk_int = clk_gated & enable;
+
+    // Capture the thermometer while the storage latches hold
+    logic [7:1] therm_held;
+
+    always_ff @(negedge clk_gated or posedge run_n)
+        if (run_n)
+            therm_held <= '0;
+        else
+            therm_held <= therm;
+
+    // Count the ones
+    // No bubble correction in this release: a single bubble moves the code by one LSB.
+    logic [2:0] ones;
+
+    always_comb begin
+        ones = '0;
+        for (int bit_index = 1; bit_index <= 7; bit_index++)
+            ones = ones + {2'b00, therm_held[bit_index]};
+    end
+
+    // Track the first amplify phase
+    // amplified is set by the rising edge that starts the first CCLK pulse, and the
+    // code of that sample is registered two rising edges later.
+    logic amplified, captured;
+
+    always_ff @(posedge clk_gated or posedge run_n)
+        if (run_n) begin
+            amplified <= 1'b0;
+            captured  <= 1'b0;
+        end else begin
+            amplified <= enable;
+            captured  <= amplified;
+        end
+
+    // Register the outputs
+    logic [2:0] code_int;
+    logic       valid_int;
+
+    always_ff @(posedge clk_gated or posedge run_n)
+        if (run_n) begin
+            code_int  <= '0;
+            valid_int <= 1'b0;
+        end else begin
+            code_int  <= captured ? ones : 3'b000;
+            valid_int <= captured;
+        end
+
+    // Drive the outputs
+    ctrl_clock_buffer cclk_buffer (.A(cclk_int), .X(cclk));
+    ctrl_output_buffer valid_buffer (.A(valid_int), .X(valid));
+
+    for (genvar bit_index = 0; bit_index < 3; bit_index++) begin : code_buffers
+        ctrl_output_buffer code_buffer (.A(code_int[bit_index]), .X(code[bit_index]));
+    end
+
+endmodule
+
+// Fixed cells
+// Synthesis swaps these for kit cells (and2b_1, clkbuf_4 and buf_2), so a plain assignment is
+// their whole behaviour. The port names are the kit cells' own.
+module ctrl_clock_entry (
+    input  logic A_N,
+    input  logic B,
+    output logic X
+);
+    assign X = ~A_N & B;
+endmodule
+
+module ctrl_clock_buffer (
+    input  logic A,
+    output logic X
+);
+    assign X = A;
+endmodule
+
+module ctrl_output_buffer (
+    input  logic A,
+    output logic X
+);
+    assign X = A;
+endmodule

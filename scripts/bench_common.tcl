@@ -1,0 +1,107 @@
+# Shared pieces of the command benches
+
+set root [file normalize [pwd]]
+source [file join $root scripts spice_session.tcl]
+
+# Read a setting that signoff passes in the environment
+proc setting {name {default {}}} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    if {$default eq {}} {
+        error "$name is not set: run this bench through signoff"
+    }
+    return $default
+}
+
+# Ideal ladder taps in volts
+proc ideal_tap {k} {
+    return [expr {0.82 + 0.02 * $k}]
+}
+
+# Code that an ideal quantizer gives for an input
+proc ideal_code {volts} {
+    set code 0
+    for {set k 1} {$k <= 7} {incr k} {
+        if {$volts > [ideal_tap $k]} {
+            incr code
+        }
+    }
+    return $code
+}
+
+# Deck head: models, cells, the levels above the leaves and the kit's logic cells
+proc deck_head {title {withLogic 0}} {
+    global root
+    set lines [list $title]
+    lappend lines ".include [setting SIGNOFF_HEADER]"
+    lappend lines ".include [setting SIGNOFF_NETLIST]"
+    if {$withLogic} {
+        lappend lines ".include $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        lappend lines ".include [file join $root build ctrl ctrl.spice]"
+        lappend lines ".include [file join $root spice ravslice.spice]"
+    }
+    lappend lines ".include [file join $root spice slice.spice]"
+    lappend lines ".option method=gear"
+    return $lines
+}
+
+# PWL text for a staircase with real edges
+proc staircase {times values edge} {
+    set points [list 0 [lindex $values 0]]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] previous [lrange $values 0 end-1] {
+        lappend points [format %.4gn $time] $previous [format %.4gn [expr {$time + $edge}]] $value
+    }
+    return "pwl([join $points { }])"
+}
+
+# Read a wrdata file written with wr_singlescale and wr_vecnames
+proc read_columns {path} {
+    set channel [open $path r]
+    set header [gets $channel]
+    set names [regexp -all -inline {\S+} $header]
+    foreach name $names {
+        set columns($name) {}
+    }
+    while {[gets $channel line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != [llength $names]} {
+            close $channel
+            error "$path: a row of [llength $fields] fields under [llength $names] names"
+        }
+        foreach name $names field $fields {
+            lappend columns($name) $field
+        }
+    }
+    close $channel
+    return [array get columns]
+}
+
+# Linear interpolation of a sampled waveform
+proc value_at {times values at} {
+    set count [llength $times]
+    if {$count < 2 || $at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "time $at outside the waveform"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $at} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}
