@@ -49,6 +49,8 @@ test:
 	tclsh tests/run.tcl
 
 signoff: all
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; \

@@ -117,12 +117,12 @@ close $channel
 # Run the transient once and keep the outputs
 set start [clock milliseconds]
 set session [::spice::start $deckPath [file join $dir conv.log]]
-::spice::send $session "save v(VALID) v(CODE2) v(CODE1) v(CODE0) v(PD) v(VIN)"
+::spice::send $session "save VALID CODE2 CODE1 CODE0 PD VIN"
 ::spice::transient $session 20p [format %.4gn $stop]
 ::spice::send $session "set wr_singlescale"
 ::spice::send $session "set wr_vecnames"
 set dataPath [file join $dir conv.data]
-::spice::send $session "wrdata $dataPath v(VALID) v(CODE2) v(CODE1) v(CODE0)"
+::spice::send $session "wrdata $dataPath v(VALID) v(CODE2) v(CODE1) v(CODE0) v(VIN) v(PD)"
 ::spice::stop $session
 array set wave [read_columns $dataPath]
 set times {}
@@ -159,6 +159,20 @@ foreach release $releases {
     lappend wakes [list $release [::conv::crossing $times $wave(v(valid)) [expr {$vdd / 2}] $release]]
 }
 set result [::conv::score $edges $wakes $vdd]
+
+# Write the code table for the demo and the datasheet plot
+set tablePath [file join $dir conv_codes.txt]
+set channel [open $tablePath w]
+puts $channel "edge_ns sample_v expected code valid state"
+foreach record $edges {
+    lassign $record time state expected valid c2 c1 c0
+    set m [expr {round(($time - $firstEdge) / $period)}]
+    set sample [expr {$m >= 2 ? [lindex $inputs [expr {$m - 2}]] : "-"}]
+    set bits [list [::conv::bit $c2 $vdd] [::conv::bit $c1 $vdd] [::conv::bit $c0 $vdd]]
+    set code [expr {"x" in $bits ? "x" : [lindex $bits 0] * 4 + [lindex $bits 1] * 2 + [lindex $bits 2]}]
+    puts $channel [format "%.3f %s %d %s %s %s" $time $sample $expected $code [::conv::bit $valid $vdd] $state]
+}
+close $channel
 
 foreach line [dict get $result report] {
     puts "# $line"

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Reference ladder} -260 -560 0 0 0.5 0.5 {}
-T {Every segment is one unit (W 2.85, L 2.0, about 370 ohm),
-so the string is about 3 kohm and the middle tap sees 740 ohm.
+T {Every segment is one unit (W 2.85, L 2.0, about 365 ohm),
+so the string is about 2.9 kohm and the middle tap sees about 730 ohm.
 Units share width and orientation so that they track.} -260 -500 0 0 0.25 0.25 {}
 T {Dummy units keep the end segments' surroundings
 equal to the inner ones. Both terminals of each dummy

@@ -1,7 +1,8 @@
 // ravslice conversion control
 
 module ctrl #(
-    // Rising CLK edges counted after the reset release, set for code 1 at the slowest corner
+    // Rising CLK edges counted after the reset release. Three puts the first amplify phase
+    // 22.5 to 27.5 ns after PD falls, past the 20 ns that the bias lines take at code 1.
     parameter int WAKE_CYCLES = 3
 ) (
     input  logic       clk,
@@ -26,7 +27,7 @@ module ctrl #(
     // The synchroniser runs on the falling edge, so the rising edge that the entry gate
     // passes when PD falls while CLK is high never clocks a flop out of reset.
     logic [1:0] sync;
-    logic       run_n;
+    logic       reset;
 
     always_ff @(negedge clk_gated or posedge pd)
         if (pd)
@@ -34,14 +35,16 @@ module ctrl #(
         else
             sync <= {sync[0], 1'b1};
 
-    assign run_n = ~sync[1];
+    assign reset = ~sync[1];
 
     // Count the wake-up cycles
+    // The falling-edge flops below leave reset at the edge that releases it. Their inputs are
+    // 0 (enable) or not yet used (therm_held) at that edge, so the race is harmless.
     logic [COUNT_WIDTH-1:0] count;
     logic                   counted;
 
-    always_ff @(posedge clk_gated or posedge run_n)
-        if (run_n)
+    always_ff @(posedge clk_gated or posedge reset)
+        if (reset)
             count <= '0;
         else if (!counted)
             count <= count + 1'b1;
@@ -51,8 +54,8 @@ module ctrl #(
     // Enable the slice clock while CLK is low
     logic enable;
 
-    always_ff @(negedge clk_gated or posedge run_n)
-        if (run_n)
+    always_ff @(negedge clk_gated or posedge reset)
+        if (reset)
             enable <= 1'b0;
         else
             enable <= counted;
@@ -63,8 +66,8 @@ module ctrl #(
     // Capture the thermometer while the storage latches hold
     logic [7:1] therm_held;
 
-    always_ff @(negedge clk_gated or posedge run_n)
-        if (run_n)
+    always_ff @(negedge clk_gated or posedge reset)
+        if (reset)
             therm_held <= '0;
         else
             therm_held <= therm;
@@ -84,8 +87,8 @@ module ctrl #(
     // code of that sample is registered two rising edges later.
     logic amplified, captured;
 
-    always_ff @(posedge clk_gated or posedge run_n)
-        if (run_n) begin
+    always_ff @(posedge clk_gated or posedge reset)
+        if (reset) begin
             amplified <= 1'b0;
             captured  <= 1'b0;
         end else begin
@@ -97,8 +100,8 @@ module ctrl #(
     logic [2:0] code_int;
     logic       valid_int;
 
-    always_ff @(posedge clk_gated or posedge run_n)
-        if (run_n) begin
+    always_ff @(posedge clk_gated or posedge reset)
+        if (reset) begin
             code_int  <= '0;
             valid_int <= 1'b0;
         end else begin

@@ -6,12 +6,19 @@ namespace eval ::spice {
 
 # Start ngspice in pipe mode on a deck
 proc ::spice::start {deck logfile} {
-    set channel [open [list | ngspice -p -n $deck 2>@1] r+]
+    set channel [open [list | ngspice -p -n 2>@1] r+]
     fconfigure $channel -buffering line -translation lf
     set log [open $logfile w]
     dict set session channel $channel
     dict set session log $log
-    ::spice::send $session "set num_threads=1"
+
+    # Set the kit's options before the deck is read
+    # The junction-area expressions of the kit's symbols need HSPICE compatibility,
+    # and give NaN without it.
+    foreach option {num_threads=1 ngbehavior=hsa ng_nomodcheck} {
+        ::spice::send $session "set $option"
+    }
+    ::spice::send $session "source $deck"
     return $session
 }
 
