@@ -61,8 +61,8 @@ overdrive_pairs {1 4 7}
 add_sample $middle
 add_sample $middle
 
-# Sleep, then a second wake-up below the middle tap
-set sleepStart [expr {[edge_time [llength $inputs]] - $period + 1.1}]
+# Sleep after the last scored code has been read, then wake up below the middle tap
+set sleepStart [expr {[edge_time [llength $inputs]] - 0.4 * $period + 1.0}]
 lappend pdChanges [list $sleepStart 1]
 lappend releases [wake_up [expr {$middle - $overdrive}] 4]
 overdrive_pairs {4}
@@ -117,14 +117,17 @@ close $channel
 # Run the transient once and keep the outputs
 set start [clock milliseconds]
 set session [::spice::start $deckPath [file join $dir conv.log]]
-::spice::send $session "save VALID CODE2 CODE1 CODE0 PD VIN"
+::spice::send $session "save valid code2 code1 code0 pd vin"
 ::spice::transient $session 20p [format %.4gn $stop]
 ::spice::send $session "set wr_singlescale"
 ::spice::send $session "set wr_vecnames"
 set dataPath [file join $dir conv.data]
 ::spice::send $session "wrdata $dataPath v(VALID) v(CODE2) v(CODE1) v(CODE0) v(VIN) v(PD)"
 ::spice::stop $session
-array set wave [read_columns $dataPath]
+# Look vectors up in lower case, because ngspice keeps the case in which they were named
+foreach {name values} [read_columns $dataPath] {
+    set wave([string tolower $name]) $values
+}
 set times {}
 foreach t $wave(time) {
     lappend times [expr {$t * 1e9}]
@@ -155,8 +158,9 @@ for {set m 0} {$m <= $cycles} {incr m} {
     lappend edges $record
 }
 set wakes {}
+set validWave [set wave(v(valid))]
 foreach release $releases {
-    lappend wakes [list $release [::conv::crossing $times $wave(v(valid)) [expr {$vdd / 2}] $release]]
+    lappend wakes [list $release [::conv::crossing $times $validWave [expr {$vdd / 2}] $release]]
 }
 set result [::conv::score $edges $wakes $vdd]
 

@@ -4,7 +4,7 @@ source [file join [pwd] scripts core_bench.tcl]
 
 set dir [setting SIGNOFF_DIR]
 set period 5.0
-set warmup 8
+set warmup 4
 set points 7
 set rounds 3
 set span 0.03

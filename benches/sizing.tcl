@@ -1,16 +1,16 @@
 # Preamplifier transconductance split
 
 # Design values
-# Placeholders until the preamp and follower schematics give their own. The reference paper
-# leaves M open, so five time constants (e^-5, 0.7 % residual) stand in, and the total
-# transconductance is Fig. 6's 1 mS. Every gm below scales with gm_total.
+# Cp1 and Coc are the preamplifier's gain-node and hold capacitances, CLatch the latch input
+# with its wires, and gm_total the sum of gm1, gm2 and the follower's gm3 at code 7 (tt
+# operating point). The reference paper leaves M open, so five time constants stand in.
 set design {
-    cp1            60e-15
-    clatch         15e-15
-    coc            100e-15
+    cp1            80e-15
+    clatch         20e-15
+    coc            72e-15
     vin            5e-3
     vpass          40e-3
-    gm_total       1e-3
+    gm_total       2.1e-3
     time_constants 5
 }
 

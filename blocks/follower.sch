@@ -7,7 +7,10 @@ E {}
 T {Latch input buffer} -260 -420 0 0 0.5 0.5 {}
 T {The followers use lvt devices because a regular nfet
 drops the output to about 0.43 V at ss, -40 C and 1.7 V.
-Bulks stay on VSS, so the gain includes body effect.} -260 -360 0 0 0.25 0.25 {}
+Bulks stay on VSS, so the gain includes body effect.
+benches/sizing.tcl puts the optimum gm3 at 0.16 mS; each follower runs near
+0.8 mS because its width is set by the output level at ss and -40 C, and the
+extra gm only shortens the latch input's settling.} -260 -360 0 0 0.25 0.25 {}
 
 C {devices/iopin.sym} -220 -260 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -220 -230 0 0 {name=p2 lab=VSS}

@@ -169,3 +169,40 @@ lvs_ignore=open}
 C {devices/lab_pin.sym} 420 390 0 1 {name=l43 lab=TAP1}
 C {devices/lab_pin.sym} 420 450 0 1 {name=l44 lab=VSS}
 T {tap wire loads, estimated} 450 -240 0 0 0.2 0.2 {}
+
+T {Each tap carries 1.8 pF, so the charge that a slice returns from its input
+gate after a full-scale sample moves the tap by under 2 mV instead of 11 mV.} 700 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -180 0 0 {name=CD1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -210 0 1 {name=ld1a lab=TAP1}
+C {devices/lab_pin.sym} 700 -150 0 1 {name=ld1b lab=VSS}
+T {tap decoupling, about 1.8 pF} 730 -230 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -180 0 0 {name=CD2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 850 -210 0 1 {name=ld2a lab=TAP2}
+C {devices/lab_pin.sym} 850 -150 0 1 {name=ld2b lab=VSS}
+T {matches CD1} 880 -230 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -180 0 0 {name=CD3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -210 0 1 {name=ld3a lab=TAP3}
+C {devices/lab_pin.sym} 1000 -150 0 1 {name=ld3b lab=VSS}
+T {matches CD1} 1030 -230 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -180 0 0 {name=CD4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1150 -210 0 1 {name=ld4a lab=TAP4}
+C {devices/lab_pin.sym} 1150 -150 0 1 {name=ld4b lab=VSS}
+T {matches CD1} 1180 -230 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -180 0 0 {name=CD5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -210 0 1 {name=ld5a lab=TAP5}
+C {devices/lab_pin.sym} 1300 -150 0 1 {name=ld5b lab=VSS}
+T {matches CD1} 1330 -230 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 -180 0 0 {name=CD6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1450 -210 0 1 {name=ld6a lab=TAP6}
+C {devices/lab_pin.sym} 1450 -150 0 1 {name=ld6b lab=VSS}
+T {matches CD1} 1480 -230 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -180 0 0 {name=CD7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 -210 0 1 {name=ld7a lab=TAP7}
+C {devices/lab_pin.sym} 1600 -150 0 1 {name=ld7b lab=VSS}
+T {matches CD1} 1630 -230 0 0 0.2 0.2 {}

@@ -7,7 +7,12 @@ E {}
 T {Offset-cancelled preamplifier} -260 -560 0 0 0.5 0.5 {}
 T {gm1 drives the outputs through the cascode, gm2 stores the output offset
 on its hold capacitors during auto-zero and cancels it while amplifying.
-gm1 + drains to OUTN so that OUTP rises when VIN is above VREF.} -260 -500 0 0 0.25 0.25 {}
+gm1 + drains to OUTN so that OUTP rises when VIN is above VREF.
+Sizing (benches/sizing.tcl on Cp1 80 fF, CLatch 20 fF, Coc 72 fF, Vin 5 mV,
+Vpass 40 mV, gm total 2.1 mS, five time constants): optimum gm1 0.93 mS,
+gm2 1.01 mS, gm3 0.16 mS. gm1 is set at 0.95 mS; gm2 is 0.34 mS, below its
+optimum, to keep the hold capacitors' auto-zero time constant near 0.45 ns
+(Coc over gm2 at 0.21 ns, plus the switch resistance) with half the current.} -260 -500 0 0 0.25 0.25 {}
 
 C {devices/iopin.sym} -260 -380 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -260 -350 0 0 {name=p2 lab=VSS}
@@ -28,7 +33,7 @@ C {devices/ipin.sym} -260 70 0 0 {name=p16 lab=VBP}
 C {devices/ipin.sym} -260 100 0 0 {name=p17 lab=VBC}
 
 C {sky130_fd_pr/nfet_01v8.sym} 100 -400 0 0 {name=MS1
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
@@ -45,10 +50,11 @@ C {devices/lab_pin.sym} 120 -430 0 1 {name=l1 lab=VIN}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l2 lab=SMP}
 C {devices/lab_pin.sym} 120 -370 0 1 {name=l3 lab=GP}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l4 lab=VSS}
-T {sample gate, with MS2 a transmission gate} 150 -450 0 0 0.2 0.2 {}
+T {sample gate, with MS2 a transmission gate,
+W 4 so that gm1 + follows VIN within 0.1 ns} 150 -450 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MS2
-W=2
+W=8
 L=0.15
 nf=1
 mult=1
@@ -68,7 +74,7 @@ C {devices/lab_pin.sym} 420 -400 0 1 {name=l8 lab=VDD}
 T {sample gate, PMOS half} 450 -450 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 700 -400 0 0 {name=MS3
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
@@ -85,10 +91,11 @@ C {devices/lab_pin.sym} 720 -430 0 1 {name=l9 lab=VREF}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l10 lab=SHT}
 C {devices/lab_pin.sym} 720 -370 0 1 {name=l11 lab=GP}
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l12 lab=VSS}
-T {ties gm1 + to the tap outside amplify} 750 -450 0 0 0.2 0.2 {}
+T {ties gm1 + to the tap outside amplify, W 4
+so the last sample is gone before auto-zero} 750 -450 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MS4
-W=2
+W=8
 L=0.15
 nf=1
 mult=1

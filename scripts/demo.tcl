@@ -42,14 +42,20 @@ while {[gets $channel line] >= 0} {
     if {$mark ne ""} {
         incr wrong
     }
-    puts [format "%10.2f %10s %9s %5s%s" $edge $sample $expected $code $mark]
+    puts [format "%10.2f %10.4f %9s %5s%s" $edge $sample $expected $code $mark]
 }
 close $channel
 puts "demo: $valid valid codes, $wrong wrong"
-foreach line [split [exec cat $runLog] \n] {
-    if {[regexp {^\s*(errors|t_valid_ns)\s*=} $line]} {
-        puts "demo: [string trim $line]"
+
+# Report the bench's own figures
+set channel [open $runLog]
+set text [read $channel]
+close $channel
+foreach figure {errors t_valid_ns} {
+    if {![regexp "$figure=(\[^,\\s\]+)" $text -> value]} {
+        error "demo: the conv run printed no $figure"
     }
+    puts "demo: $figure = $value"
 }
 
 # Plot input and code

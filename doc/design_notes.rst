@@ -1,0 +1,114 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix.
+Figures come from the schematic unless an entry says otherwise.
+
+Latch too slow at ss, -40 C, 1.7 V
+----------------------------------
+
+The first latch was a stacked PMOS StrongARM. It took 1.5 ns to decide at ss, -40 C and
+1.7 V, because the cross-coupled PMOS ran out of headroom once body effect was counted.
+The latch is now a double-tail latch with a PMOS input stage, which decides from 20 mV in
+197 ps at tt and 314 ps at ss, 85 C, 1.7 V (block decks run while the latch was drawn, not
+kept in the project).
+
+Latch decided wrongly at ss, 85 C
+---------------------------------
+
+The double-tail latch gave wrong decisions at ss and 85 C when LATB led LAT and when the
+PMOS that hold the outputs high were weaker than the NMOS pair. The phase driver now
+makes LAT lead LATB, and the hold PMOS are W 6, stronger than the W 2 cross-coupled pair.
+
+Latch offset too large
+----------------------
+
+The first input pair ran at about 1 V of source-gate voltage, and 40 fixed seeds at tt
+gave a latch offset sigma of about 22 mV against its 12 mV budget. A weaker input tail
+lowered the overdrive, and the same 40 seeds now give a mean of -1.9 mV and a sigma of
+8.4 mV (a block deck with the kit's mismatch models, not kept in the project).
+
+Preamplifier auto-zero residual after a full-scale sample
+---------------------------------------------------------
+
+After a full-scale sample one preamplifier output clips to about 0.4 V and the output
+common mode collapses, so the 0.3 ns equalisation does not bring the outputs back before
+auto-zero starts. With pulsed phases (0.3 ns equalise, 1.6 ns auto-zero) the hold
+capacitors are left 6.9 to 13.8 mV off after a positive full-scale sample and 1.3 mV
+after a negative one, which refers to the input as 2.5 to 5 mV against a budget of
+0.5 mV. A larger equalising switch helped but not enough.
+
+The first ``conv`` run at tt then gave three wrong codes, each at 5 mV above the middle
+tap right after a 0.98 V sample. The middle slice's output at the strobe was -63 mV
+where +130 mV was due. Block runs of the analog core with the middle slice's nodes saved
+(decks not kept in the project) showed the cause. The W 1 input and tap gates took about
+1.5 ns to bring gm1's positive gate back from 0.98 V to the tap, so auto-zero stored part
+of the last sample, and that gate's charge lifted the middle tap by 11 mV. The gates are
+now W 4 (NMOS) and W 8 (PMOS), and each ladder tap carries a 1.8 pF MIM capacitor. The
+same runs then decided every sample right. About 2 mV of input-referred memory is still
+left after a positive full-scale sample (+50 mV at the strobe for 5 mV, against +95 mV
+after a negative one), so a swing clamp on the outputs or a faster common-mode recovery
+is still the next step.
+
+gm1 tail short of headroom at ss_cold
+-------------------------------------
+
+At ss, -40 C and 1.7 V, with VIN at 0.82 V, the gm1 tail sits at 0.114 V against its
+0.2 V target. The best found was 0.15 V, and only with a gm1 of W 60, which breaks the
+kickback budget. Tying the pair's bulk to its source gains only 15 mV. This is still open.
+
+Phase timing spread over the corners
+------------------------------------
+
+Inverter delays spread by a factor of about 2.15 between ff and ss, so one delay chain
+cannot hold every edge within 80 to 150 ps at both ends. At ss, 85 C and 1.7 V the
+non-overlap is 187 ps, auto-zero lasts 1.08 ns against 1.7 ns, and the amplify phase up
+to the strobe is about 1.9 ns against 2.2 ns. At ff, 85 C and 1.9 V the smallest
+non-overlap is 81 ps, which meets its 80 ps floor. The slow-corner figures are still
+open.
+
+Follower output low at ss_cold
+------------------------------
+
+At ss, -40 C and 1.7 V, with 1.25 V at its input, the follower output is 0.518 V against
+the 0.55 V floor of the latch input range. The follower's output span over the corners
+(0.33 V) is wider than the 0.30 V window, so no width meets both ends. The latch works
+down to 0.52 V. The window holds if the preamplifier common mode at that corner is 1.29 V
+or more.
+
+Control testbench never reset
+-----------------------------
+
+The control's testbench started PD at 1 through a declaration, which makes no edge, so
+the asynchronous reset never ran and every flop stayed unknown. PD now starts unknown and
+rises at 0.1 ns, as at power-up. Icarus 13 also returns 1 from ``$isunknown`` on a
+concatenation of known bits, so the bench tests each output on its own.
+
+NaN from the kit's junction-area expressions
+--------------------------------------------
+
+The junction areas that the kit's xschem symbols write are expressions that ngspice
+evaluates as NaN unless HSPICE compatibility is on. The ngspice session of the command
+benches sets ``ngbehavior=hsa`` before it reads a deck.
+
+Interactive save is case-sensitive
+----------------------------------
+
+In an ngspice pipe session, ``save VALID`` and ``save v(VALID)`` save nothing, and the
+transient then stops with "no data saved". The ``conv`` bench saves lower-case node
+names.
+
+Cell netlist holds include lines
+--------------------------------
+
+The cell netlist that signoff hands to a command bench is a list of ``.include`` lines,
+so the ``loops`` bench found no preamplifier subcircuit in it. The bench now follows the
+includes.
+
+Conversion bench slept one code early
+-------------------------------------
+
+The ``conv`` bench raised PD 1.1 ns after the clock edge whose code it reads 3 ns later,
+so the last code before the sleep read as missing. PD now rises 1 ns after that read.
+The same run showed that Tcl reads ``$wave(v(valid))`` as the element ``v(valid`` and a
+stray parenthesis, so the bench takes that vector through ``set``.
