@@ -112,3 +112,21 @@ The ``conv`` bench raised PD 1.1 ns after the clock edge whose code it reads 3 n
 so the last code before the sleep read as missing. PD now rises 1 ns after that read.
 The same run showed that Tcl reads ``$wave(v(valid))`` as the element ``v(valid`` and a
 stray parenthesis, so the bench takes that vector through ``set``.
+
+Decisions fail at ss, -40 C and 1.7 V
+-------------------------------------
+
+The first whole sign-off run gave 38 wrong codes at ss_cold, three wrong overdrive
+decisions, no first valid code after either wake-up, and levels and offset searches
+whose tap-1 threshold lay outside its bracket. The headroom shortfalls noted above (gm1
+tail and follower output) are the likely cause, but no run has isolated it yet. This
+is still open.
+
+Power-down leakage at ff, 85 C
+------------------------------
+
+The pd bench draws 10.3 uA at ff, 1.9 V and 85 C against 2 uA, and 0.06 to 0.18 uA at
+the other corners. An operating-point run of the same deck (not kept in the project)
+puts most of it in the phase drivers and the latches, whose inverters stay on VDD in
+power-down with a static CCLK. A power-down header on those two blocks is the planned
+fix. This is still open.

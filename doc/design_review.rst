@@ -40,7 +40,10 @@ this project that covers it.
        13 mV, and it hurts the next sample of the same sign.
      - serious
      - The outputs are equalised for about 0.3 ns after the latch decides, so
-       auto-zero starts from the offset, not from a full-scale swing.
+       auto-zero starts from the offset, not from a full-scale swing. The input
+       and tap gates are wide enough to return gm1's gate to the tap before
+       auto-zero, and each tap is decoupled. About 2 mV of memory is still left
+       after a positive full-scale sample at tt (design notes).
      - Rows function and function_tt (``conv`` applies 5 mV after full-scale
        samples of both signs); row overdrive.
    * - 4

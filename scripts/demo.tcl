@@ -103,7 +103,7 @@ set yrange \[-0.5:7.5\]
 set ytics 1
 set format x '%g'
 set xlabel 'time (ns)'
-plot '$plotData' using 1:(\$4 ? \$3 : 1/0) with steps lw 1.5 title 'CODE while VALID'
+plot '$plotData' using 1:(\$4 > 0.5 ? \$3 : 1/0) with steps lw 1.5 title 'CODE while VALID'
 unset multiplot"
 close $gp
 if {[catch {exec gnuplot $script} message]} {
