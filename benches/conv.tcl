@@ -84,16 +84,8 @@ foreach change $pdChanges {
     lappend pdValues [expr {$level * $vdd}]
 }
 
-set deck [deck_head "ravslice conversion from power-down" 1]
+set deck [concat [deck_head "ravslice conversion from power-down" 1] [reference_sources]]
 lappend deck \
-    "vdd VDD 0 {vdd}" \
-    "vss VSS 0 0" \
-    "vrefh REFH 0 0.98" \
-    "rrefh REFH VREFH 10" \
-    "vrefl REFL 0 0.82" \
-    "rrefl REFL VREFL 10" \
-    "vref_supply REFSUP 0 {vdd}" \
-    "iref REFSUP IREF 20u" \
     "vin IN 0 [staircase $changeTimes $inputs 0.1]" \
     "rin IN VIN 200" \
     "vclk CLKS 0 pulse(0 {vdd} [format %.4gn [expr {$firstEdge - 0.05}]] 100p 100p [format %.4gn [expr {0.5 * $period - 0.1}]] [format %.4gn $period])" \

@@ -29,14 +29,7 @@ set session [::spice::start $deckPath [file join $dir overdrive.log]]
 # Run every slice on the whole pattern and read the decisions that count
 set errors 0
 set otherErrors 0
-set n 0
-foreach value $values {
-    ::spice::send $session "alterparam s$n=$value"
-    incr n
-}
-::spice::send $session reset
-set stop [expr {[sample_edge [llength $values] $period $warmup] + 0.5 * $period}]
-::spice::transient $session 20p [format %.4gn $stop]
+run_pattern $session $values $period $warmup
 set vdd [setting SIGNOFF_VDD]
 set n 0
 foreach value $values check $checks {

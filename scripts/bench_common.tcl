@@ -46,6 +46,19 @@ proc deck_head {title {withLogic 0}} {
     return $lines
 }
 
+# Supply, ladder references and the bias reference current
+proc reference_sources {} {
+    return [list \
+        "vdd VDD 0 {vdd}" \
+        "vss VSS 0 0" \
+        "vrefh REFH 0 0.98" \
+        "rrefh REFH VREFH 10" \
+        "vrefl REFL 0 0.82" \
+        "rrefl REFL VREFL 10" \
+        "vref_supply REFSUP 0 {vdd}" \
+        "iref REFSUP IREF 20u"]
+}
+
 # PWL text for a staircase with real edges
 proc staircase {times values edge} {
     set points [list 0 [lindex $values 0]]

@@ -22,15 +22,8 @@ proc core_deck {title slices sampleCount period warmup code} {
         set change [expr {$firstEdge + ($n - 0.5) * $period + 1.0}]
         lappend points [format %.4gn $change] "{s[expr {$n - 1}]}" [format %.4gn [expr {$change + 0.1}]] "{s$n}"
     }
+    set deck [concat $deck [reference_sources]]
     lappend deck \
-        "vdd VDD 0 {vdd}" \
-        "vss VSS 0 0" \
-        "vrefh REFH 0 0.98" \
-        "rrefh REFH VREFH 10" \
-        "vrefl REFL 0 0.82" \
-        "rrefl REFL VREFL 10" \
-        "vref_supply REFSUP 0 {vdd}" \
-        "iref REFSUP IREF 20u" \
         "vin IN 0 pwl([join $points { }])" \
         "rin IN VIN 200" \
         "vpd PD 0 0" \
@@ -73,8 +66,8 @@ proc measure_at {session node at} {
     error "no value of $node at $at"
 }
 
-# Run one staircase and read each slice's decision in the next high phase
-proc run_staircase {session values watch period warmup} {
+# Set the staircase and simulate it to half a period after its last sample
+proc run_pattern {session values period warmup} {
     set n 0
     foreach value $values {
         ::spice::send $session "alterparam s$n=$value"
@@ -83,6 +76,11 @@ proc run_staircase {session values watch period warmup} {
     ::spice::send $session reset
     set stop [expr {[sample_edge [llength $values] $period $warmup] + 0.5 * $period}]
     ::spice::transient $session 20p [format %.4gn $stop]
+}
+
+# Run one staircase and read each slice's decision in the next high phase
+proc run_staircase {session values watch period warmup} {
+    run_pattern $session $values $period $warmup
     set decisions {}
     set n 0
     set vdd [setting SIGNOFF_VDD]
