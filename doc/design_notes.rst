@@ -118,9 +118,14 @@ Decisions fail at ss, -40 C and 1.7 V
 
 The first whole sign-off run gave 38 wrong codes at ss_cold, three wrong overdrive
 decisions, no first valid code after either wake-up, and levels and offset searches
-whose tap-1 threshold lay outside its bracket. The headroom shortfalls noted above (gm1
-tail and follower output) are the likely cause, but no run has isolated it yet. This
-is still open.
+whose tap-1 threshold lay outside its bracket. A run of the analog core at ss_cold
+with the nodes of slices 1 and 4 saved (deck not kept in the project) showed three
+faults. The gm1 tail sits at 0.16 to 0.19 V, the follower output of slice 4 sits at
+0.41 V against the latch's 0.52 V floor, and releasing the auto-zero and tap gates steps
+the preamplifier output by -0.14 V before the sample is connected. In that run a 0.98 V
+sample after 0.905 V left only +0.12 V, and once -0.02 V, at the middle slice's output
+at the strobe. The fix needs more headroom for the gm1 pair and a higher follower level
+at that corner. This is still open.
 
 Power-down leakage at ff, 85 C
 ------------------------------

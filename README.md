@@ -54,9 +54,12 @@ The offset sigma of the tt and ss_hot corners is taken over the `vos_mv` values 
 logic_reset and the five flow rows) are not built in this release and are listed as
 pending.
 
-At ss, -40 C and 1.7 V every decision row is missed. The design notes record the headroom
-that the slice lacks at that corner (gm1 tail near 0.11 V, follower output near 0.52 V),
-which is the likely cause, although no run has confirmed it yet. In power-down at ff,
+![Input at the macro pin and the code while VALID is high, tt, from make demo](doc/conversion.png)
+
+At ss, -40 C and 1.7 V every decision row is missed. A run of the analog core at that
+corner (not kept in the project) shows the gm1 tail at 0.16 to 0.19 V and the middle
+slice's follower output at 0.41 V, below the latch's 0.52 V floor, as the design notes
+describe. In power-down at ff,
 85 C, an operating-point run of the pd deck (not kept in the project) puts most of the
 10.3 µA in the phase drivers and the latches, which have no power-down switch. Both are
 the next release's work.
@@ -96,7 +99,7 @@ make check
 `make demo` builds the netlists and the control, simulates the whole macro converting at
 typical from power-down, prints every valid code that it produced beside the expected
 code, and writes `build/demo/conversion.png` with the input and the output code. The
-plot in `doc/conversion.png` was written by `make demo`.
+plot in `doc/conversion.png` was written by `make demo` on this release's design.
 
 `make check` builds everything from source, runs the project's own tests
 (`tests/run.tcl`), then runs `signoff run` whole on each configuration in `signoff/`.
@@ -119,9 +122,10 @@ ngspice thread a simulation:
 | loops | 1 | 1 s | 4 |
 | sizing | 1 | under 1 s | none |
 
-The whole run used 137 CPU-minutes and took 22 min 44 s of wall time on 8 cores, of
-which the spec check took 21 min. The planted fault adds one `conv` run at tt (about
-12.5 min) after the spec check, so `make check` takes about 36 minutes on 8 cores.
+`.ci/run` on a clean clone, with an empty HOME, took 34 min 55 s of wall time on 8 cores
+and 159 CPU-minutes. The spec check took 24.5 min of it and the planted fault, which
+repeats the `conv` run at tt on a patched copy, took 10.4 min. The four corners together
+cost about 140 CPU-minutes of simulation, against the 220 that the plan budgets.
 
 ## Folders
 
