@@ -164,8 +164,7 @@ foreach record $edges {
     lassign $record time state expected valid c2 c1 c0
     set m [expr {round(($time - $firstEdge) / $period)}]
     set sample [expr {$m >= 2 ? [lindex $inputs [expr {$m - 2}]] : "-"}]
-    set bits [list [::conv::bit $c2 $vdd] [::conv::bit $c1 $vdd] [::conv::bit $c0 $vdd]]
-    set code [expr {"x" in $bits ? "x" : [lindex $bits 0] * 4 + [lindex $bits 1] * 2 + [lindex $bits 2]}]
+    set code [::conv::decode $c2 $c1 $c0 $vdd]
     puts $channel [format "%.3f %s %d %s %s %s" $time $sample $expected $code [::conv::bit $valid $vdd] $state]
 }
 close $channel
