@@ -242,9 +242,9 @@ C {devices/lab_pin.sym} 420 150 0 1 {name=l44 lab=VDD}
 T {copies the sum into the VBN diode} 450 100 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MDN
-W=16
-L=1
-nf=4
+W=32
+L=0.5
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -259,7 +259,8 @@ C {devices/lab_pin.sym} 420 370 0 1 {name=l45 lab=VBN}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l46 lab=VBN}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l48 lab=VSS}
-T {VBN diode, four units at 25 uA} 450 350 0 0 0.2 0.2 {}
+T {VBN diode, 100 uA, short and wide so that the gm1 tail
+keeps its margin at ss, -40 C} 450 300 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 700 150 0 0 {name=MPC
 W=10
@@ -381,7 +382,7 @@ C {devices/lab_pin.sym} 1320 430 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 1320 400 0 1 {name=l72 lab=VSS}
 T {VBC to VSS in power-down} 1350 350 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MIP
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -400 0 0 {name=MIP
 W=1
 L=0.15
 nf=1
@@ -392,14 +393,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 -430 0 1 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l74 lab=PD}
 C {devices/lab_pin.sym} 1620 -370 0 1 {name=l75 lab=PDB}
 C {devices/lab_pin.sym} 1620 -400 0 1 {name=l76 lab=VDD}
-T {PD inverter} 1650 -450 0 0 0.2 0.2 {}
+T {PD inverter, hvt because it rests off with PDB low} 1650 -500 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -150 0 0 {name=MIN
 W=0.5
@@ -546,7 +547,7 @@ C {devices/lab_pin.sym} 1620 680 0 1 {name=l105 lab=VSS}
 C {devices/lab_pin.sym} 1620 650 0 1 {name=l106 lab=VSS}
 T {boost NAND} 1650 600 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1900 400 0 0 {name=MBIP
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1900 400 0 0 {name=MBIP
 W=1
 L=0.15
 nf=1
@@ -557,14 +558,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1920 370 0 1 {name=l107 lab=VDD}
 C {devices/lab_pin.sym} 1880 400 0 0 {name=l108 lab=BSTB}
 C {devices/lab_pin.sym} 1920 430 0 1 {name=l109 lab=BST}
 C {devices/lab_pin.sym} 1920 400 0 1 {name=l110 lab=VDD}
-T {boost inverter} 1950 350 0 0 0.2 0.2 {}
+T {boost inverter, hvt because it rests off with BST low} 1950 300 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1900 650 0 0 {name=MBIN
 W=0.5
@@ -606,7 +607,7 @@ C {devices/lab_pin.sym} 2220 430 0 1 {name=l117 lab=VSS}
 C {devices/lab_pin.sym} 2220 400 0 1 {name=l118 lab=VSS}
 T {pulls VBP down, about 1 mA} 2250 350 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2200 650 0 0 {name=MBN
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 650 0 0 {name=MBN
 W=3
 L=0.3
 nf=1
@@ -617,14 +618,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2220 620 0 1 {name=l119 lab=VDD}
 C {devices/lab_pin.sym} 2180 650 0 0 {name=l120 lab=BSTB}
 C {devices/lab_pin.sym} 2220 680 0 1 {name=l121 lab=VBN}
 C {devices/lab_pin.sym} 2220 650 0 1 {name=l122 lab=VDD}
-T {pulls VBN up} 2250 600 0 0 0.2 0.2 {}
+T {pulls VBN up, hvt because it rests off with VBN low} 2250 550 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2500 650 0 0 {name=MBC
 W=0.42

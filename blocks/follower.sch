@@ -63,9 +63,9 @@ C {devices/lab_pin.sym} 420 -200 0 1 {name=l8 lab=VSS}
 T {matches M1} 450 -250 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 100 -40 0 0 {name=M3
-W=8
-L=1
-nf=2
+W=16
+L=0.5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -80,12 +80,12 @@ C {devices/lab_pin.sym} 120 -70 0 1 {name=l9 lab=OUTP}
 C {devices/lab_pin.sym} 80 -40 0 0 {name=l10 lab=VBN}
 C {devices/lab_pin.sym} 120 -10 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 120 -40 0 1 {name=l12 lab=VSS}
-T {two VBN units, 50 uA at code 7} 150 -90 0 0 0.2 0.2 {}
+T {half the VBN diode, 50 uA at code 7} 150 -140 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 400 -40 0 0 {name=M4
-W=8
-L=1
-nf=2
+W=16
+L=0.5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 420 -70 0 1 {name=l13 lab=OUTN}
 C {devices/lab_pin.sym} 380 -40 0 0 {name=l14 lab=VBN}
 C {devices/lab_pin.sym} 420 -10 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 420 -40 0 1 {name=l16 lab=VSS}
-T {two VBN units, 50 uA at code 7} 450 -90 0 0 0.2 0.2 {}
+T {matches M3} 450 -140 0 0 0.2 0.2 {}
 
 C {devices/capa.sym} 640 -140 0 0 {name=Cw1
 value=3f

@@ -21,8 +21,8 @@ C {devices/ipin.sym} -300 -220 0 0 {name=p6 lab=LATB}
 C {devices/ipin.sym} -300 -190 0 0 {name=p7 lab=ST}
 C {devices/ipin.sym} -300 -160 0 0 {name=p8 lab=STB}
 C {devices/opin.sym} -300 -130 0 0 {name=p9 lab=Q}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
-W=16
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1
+W=22
 L=0.15
 nf=2
 mult=1
@@ -32,7 +32,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
@@ -40,7 +40,9 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=TAIL}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=LATB}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {input tail, limits the pair
-overdrive to keep the offset low} 60 -100 0 0 0.2 0.2 {}
+overdrive to keep the offset low,
+hvt because it heads the input stage
+in power-down} 60 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=M2
 W=16
 L=0.2
@@ -255,8 +257,8 @@ C {devices/lab_pin.sym} 340 470 0 1 {name=l46 lab=DECN}
 C {devices/lab_pin.sym} 300 440 0 0 {name=l47 lab=DIP}
 C {devices/lab_pin.sym} 340 440 0 1 {name=l48 lab=VDD}
 T {matches M11} 380 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M13pi
-W=0.84
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 660 0 0 {name=M13pi
+W=1.18
 L=0.15
 nf=1
 mult=1
@@ -266,7 +268,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 630 0 1 {name=l49 lab=VDD}
@@ -275,8 +277,8 @@ C {devices/lab_pin.sym} -20 660 0 0 {name=l51 lab=DECN}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l52 lab=VDD}
 T {coupling tri-state,
 minimum load on DECN} 60 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 660 0 0 {name=M13pe
-W=0.84
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 660 0 0 {name=M13pe
+W=1.18
 L=0.15
 nf=1
 mult=1
@@ -286,7 +288,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 340 630 0 1 {name=l53 lab=PULLUP13}
@@ -332,8 +334,8 @@ C {devices/lab_pin.sym} 980 690 0 1 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 940 660 0 0 {name=l63 lab=DECN}
 C {devices/lab_pin.sym} 980 660 0 1 {name=l64 lab=VSS}
 T {pull-down of M13pi} 1020 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 660 0 0 {name=M14pi
-W=0.84
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1280 660 0 0 {name=M14pi
+W=1.18
 L=0.15
 nf=1
 mult=1
@@ -343,7 +345,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1300 630 0 1 {name=l65 lab=VDD}
@@ -351,8 +353,8 @@ C {devices/lab_pin.sym} 1300 690 0 1 {name=l66 lab=PULLUP14}
 C {devices/lab_pin.sym} 1260 660 0 0 {name=l67 lab=DECP}
 C {devices/lab_pin.sym} 1300 660 0 1 {name=l68 lab=VDD}
 T {matches M13} 1340 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 660 0 0 {name=M14pe
-W=0.84
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 660 0 0 {name=M14pe
+W=1.18
 L=0.15
 nf=1
 mult=1
@@ -362,7 +364,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l69 lab=PULLUP14}
@@ -408,8 +410,8 @@ C {devices/lab_pin.sym} 340 910 0 1 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 300 880 0 0 {name=l79 lab=DECP}
 C {devices/lab_pin.sym} 340 880 0 1 {name=l80 lab=VSS}
 T {pull-down of M14pi} 380 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=M15pi
-W=0.42
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1100 0 0 {name=M15pi
+W=0.6
 L=0.15
 nf=1
 mult=1
@@ -419,7 +421,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l81 lab=VDD}
@@ -427,8 +429,8 @@ C {devices/lab_pin.sym} 20 1130 0 1 {name=l82 lab=PULLUP15}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l83 lab=HOLDP}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l84 lab=VDD}
 T {hold loop, minimum size} 60 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 1100 0 0 {name=M15pe
-W=0.42
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 1100 0 0 {name=M15pe
+W=0.6
 L=0.15
 nf=1
 mult=1
@@ -438,7 +440,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 340 1070 0 1 {name=l85 lab=PULLUP15}
@@ -484,8 +486,8 @@ C {devices/lab_pin.sym} 980 1130 0 1 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 940 1100 0 0 {name=l95 lab=HOLDP}
 C {devices/lab_pin.sym} 980 1100 0 1 {name=l96 lab=VSS}
 T {pull-down of M15pi} 1020 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 1100 0 0 {name=M16pi
-W=0.42
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1280 1100 0 0 {name=M16pi
+W=0.6
 L=0.15
 nf=1
 mult=1
@@ -495,7 +497,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1300 1070 0 1 {name=l97 lab=VDD}
@@ -503,8 +505,8 @@ C {devices/lab_pin.sym} 1300 1130 0 1 {name=l98 lab=PULLUP16}
 C {devices/lab_pin.sym} 1260 1100 0 0 {name=l99 lab=HOLDN}
 C {devices/lab_pin.sym} 1300 1100 0 1 {name=l100 lab=VDD}
 T {matches M15} 1340 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1100 0 0 {name=M16pe
-W=0.42
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 1100 0 0 {name=M16pe
+W=0.6
 L=0.15
 nf=1
 mult=1
@@ -514,7 +516,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 1070 0 1 {name=l101 lab=PULLUP16}
@@ -580,8 +582,8 @@ C {devices/lab_pin.sym} -20 1540 0 0 {name=l115 lab=HOLDN}
 C {devices/lab_pin.sym} 20 1540 0 1 {name=l116 lab=VSS}
 T {drives an inv_1 and
 its wire at full swing} 60 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 1540 0 0 {name=M17p
-W=1.68
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 1540 0 0 {name=M17p
+W=2.35
 L=0.15
 nf=1
 mult=1
@@ -591,7 +593,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 340 1510 0 1 {name=l117 lab=VDD}

@@ -1,9 +1,9 @@
 * ravslice comparator slice
 
-.subckt slice VDD VSS VIN VREF CCLK VBN VBP VBC Q
+.subckt slice VDD VSS VIN VREF CCLK PD VBN VBP VBC Q
 
 * local phase drivers
-xphases VDD VSS CCLK SMP SMPB SHT SHTB AZ AZB EQ EQB LAT LATB ST STB phases
+xphases VDD VSS CCLK PD SMP SMPB SHT SHTB AZ AZB EQ EQB LAT LATB ST STB phases
 
 * preamplifier, follower and latch
 xpreamp VDD VSS VIN VREF OUTP OUTN SMP SMPB SHT SHTB AZ AZB EQ EQB VBN VBP VBC preamp

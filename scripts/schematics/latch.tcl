@@ -17,8 +17,10 @@ sch::pins {
 }
 
 # Place the input stage
-sch::mos pfet_01v8 M1 16 0.15 2 TAIL LATB VDD VDD "input tail, limits the pair
-overdrive to keep the offset low"
+sch::mos pfet_01v8_hvt M1 22 0.15 2 TAIL LATB VDD VDD "input tail, limits the pair
+overdrive to keep the offset low,
+hvt because it heads the input stage
+in power-down"
 sch::mos pfet_01v8 M2 16 0.2 4 DIN INP TAIL VDD "input pair, area and overdrive
 set by the 12 mV offset budget"
 sch::mos pfet_01v8 M3 16 0.2 4 DIP INN TAIL VDD "matches M2"
@@ -42,18 +44,18 @@ sch::mos pfet_01v8 M12 6 0.15 1 DECN DIP VDD VDD "matches M11"
 sch::newRow
 
 # Couple into the storage latch
-sch::tristate 13 DECN HOLDP ST STB 0.42 0.84 "coupling tri-state,
+sch::tristate 13 DECN HOLDP ST STB 0.42 1.18 "coupling tri-state,
 minimum load on DECN"
-sch::tristate 14 DECP HOLDN ST STB 0.42 0.84 "matches M13"
+sch::tristate 14 DECP HOLDN ST STB 0.42 1.18 "matches M13"
 sch::newRow
 
 # Close the storage loop while ST is low
-sch::tristate 15 HOLDP HOLDN STB ST 0.42 0.42 "hold loop, minimum size"
-sch::tristate 16 HOLDN HOLDP STB ST 0.42 0.42 "matches M15"
+sch::tristate 15 HOLDP HOLDN STB ST 0.42 0.6 "hold loop, minimum size"
+sch::tristate 16 HOLDN HOLDP STB ST 0.42 0.6 "matches M15"
 sch::newRow
 
 # Drive the output
-sch::inv 17 HOLDN Q 0.84 1.68 0.15 "drives an inv_1 and
+sch::inv 17 HOLDN Q 0.84 2.35 0.15 "drives an inv_1 and
 its wire at full swing"
 sch::newRow
 

@@ -8,6 +8,7 @@ namespace eval sch {
     variable columns 6
     variable pitchX 320
     variable pitchY 220
+    variable gatePmos pfet_01v8_hvt
 }
 
 proc sch::reset {} {
@@ -110,28 +111,55 @@ lvs_ignore=open}"
 }
 
 # Build static gates from kit devices
+# Gate PMOS are hvt, as in the kit's standard cells, because a minimum-length pfet_01v8
+# that rests off with the full supply across it leaks about 50 nA/um at ff, 85 C.
 proc sch::inv {name in out wn wp l note} {
+    variable gatePmos
     mos nfet_01v8 M${name}n $wn $l 1 $out $in VSS VSS $note
-    mos pfet_01v8 M${name}p $wp $l 1 $out $in VDD VDD "pairs with M${name}n"
+    mos $gatePmos M${name}p $wp $l 1 $out $in VDD VDD "pairs with M${name}n"
 }
 
 proc sch::nand2 {name a b out wn wp note} {
+    variable gatePmos
     mos nfet_01v8 M${name}na $wn 0.15 1 $out $a STACK${name} VSS $note
     mos nfet_01v8 M${name}nb $wn 0.15 1 STACK${name} $b VSS VSS "series pair of M${name}na"
-    mos pfet_01v8 M${name}pa $wp 0.15 1 $out $a VDD VDD "pull-up of M${name}na"
-    mos pfet_01v8 M${name}pb $wp 0.15 1 $out $b VDD VDD "pull-up of M${name}nb"
+    mos $gatePmos M${name}pa $wp 0.15 1 $out $a VDD VDD "pull-up of M${name}na"
+    mos $gatePmos M${name}pb $wp 0.15 1 $out $b VDD VDD "pull-up of M${name}nb"
+}
+
+proc sch::nand3 {name a b c out wn wp note} {
+    variable gatePmos
+    mos nfet_01v8 M${name}na $wn 0.15 1 $out $a STACK${name} VSS $note
+    mos nfet_01v8 M${name}nb $wn 0.15 1 STACK${name} $b STACKC${name} VSS "series pair of M${name}na"
+    mos nfet_01v8 M${name}nc $wn 0.15 1 STACKC${name} $c VSS VSS "bottom of the stack"
+    mos $gatePmos M${name}pa $wp 0.15 1 $out $a VDD VDD "pull-up of M${name}na"
+    mos $gatePmos M${name}pb $wp 0.15 1 $out $b VDD VDD "pull-up of M${name}nb"
+    mos $gatePmos M${name}pc $wp 0.15 1 $out $c VDD VDD "pull-up of M${name}nc"
 }
 
 proc sch::nor2 {name a b out wn wp note} {
+    variable gatePmos
     mos nfet_01v8 M${name}na $wn 0.15 1 $out $a VSS VSS $note
     mos nfet_01v8 M${name}nb $wn 0.15 1 $out $b VSS VSS "pull-down of M${name}pb"
-    mos pfet_01v8 M${name}pa $wp 0.15 1 STACK${name} $a VDD VDD "series pair of M${name}pb"
-    mos pfet_01v8 M${name}pb $wp 0.15 1 $out $b STACK${name} VDD "pull-up of M${name}nb"
+    mos $gatePmos M${name}pa $wp 0.15 1 STACK${name} $a VDD VDD "series pair of M${name}pb"
+    mos $gatePmos M${name}pb $wp 0.15 1 $out $b STACK${name} VDD "pull-up of M${name}nb"
+}
+
+# Output low while a1 and a2 are high, or while b is high
+proc sch::a21oi {name a1 a2 b out wn wp note} {
+    variable gatePmos
+    mos nfet_01v8 M${name}na $wn 0.15 1 $out $a1 STACK${name} VSS $note
+    mos nfet_01v8 M${name}nb $wn 0.15 1 STACK${name} $a2 VSS VSS "series pair of M${name}na"
+    mos nfet_01v8 M${name}nc $wn 0.15 1 $out $b VSS VSS "pull-down of M${name}pc"
+    mos $gatePmos M${name}pa $wp 0.15 1 PULLUP${name} $a1 VDD VDD "pull-up of M${name}na"
+    mos $gatePmos M${name}pb $wp 0.15 1 PULLUP${name} $a2 VDD VDD "pull-up of M${name}nb"
+    mos $gatePmos M${name}pc $wp 0.15 1 $out $b PULLUP${name} VDD "series with M${name}pa and M${name}pb"
 }
 
 proc sch::tristate {name in out en enb wn wp note} {
-    mos pfet_01v8 M${name}pi $wp 0.15 1 PULLUP${name} $in VDD VDD $note
-    mos pfet_01v8 M${name}pe $wp 0.15 1 $out $enb PULLUP${name} VDD "enable of M${name}pi"
+    variable gatePmos
+    mos $gatePmos M${name}pi $wp 0.15 1 PULLUP${name} $in VDD VDD $note
+    mos $gatePmos M${name}pe $wp 0.15 1 $out $enb PULLUP${name} VDD "enable of M${name}pi"
     mos nfet_01v8 M${name}ne $wn 0.15 1 $out $en PULLDOWN${name} VSS "enable of M${name}ni"
     mos nfet_01v8 M${name}ni $wn 0.15 1 PULLDOWN${name} $in VSS VSS "pull-down of M${name}pi"
 }
