@@ -10,7 +10,7 @@ LVS_NETS := $(BLOCKS:%=build/lvs/%.spice)
 export TMPDIR := /tmp
 export TERM ?= xterm
 
-.PHONY: all netlists ctrl demo check test signoff clean
+.PHONY: all netlists ctrl demo check test signoff clean window crossings
 
 all: netlists ctrl
 
@@ -59,5 +59,58 @@ signoff: all
 
 check: all test signoff
 
+# Sampling window and phase timing at the four corners, for the README
+window: all
+	@for corner in tt ss_cold ss_hot ff_hot; do \
+	    $(SIGNOFF) sim signoff/ravslice.toml window --corner $$corner \
+	        --out build/window/$$corner | head -1 || exit 1; \
+	done
+
+# Shortest benches at the crossings of the supply, temperature and passive ranges
+CROSSINGS        := ss_cold_high ff_hot_low ff_cold_low ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := loops startup window pd overdrive
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; \
+	done | xargs -P 4 -n 2 sh -c '$(SIGNOFF) sim crossings/crossings.toml $$0 --corner $$1 \
+	    --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; \
+	    echo "$$0 $$1: $$(head -1 build/crossings/$$0-$$1.log)"'
+
 clean:
 	rm -rf build
+
+# Preamplifier switch and memory runs, one corner after another
+PREAMP_CORNERS := tt ss_cold ss_hot ff_hot
+
+.PHONY: preamp-memory
+
+preamp-memory: netlists
+	@status=0; for corner in $(PREAMP_CORNERS); do \
+	    $(SIGNOFF) sim signoff/ravslice.toml preamp_memory --corner $$corner \
+	        --out build/preamp_memory/$$corner || status=1; \
+	done; exit $$status
+
+# Drawn slice: layout from its Tcl script, LVS schematic from the leaves
+SLICE_LEAVES := preamp follower latch phases
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-snapshot
+
+all: layout
+
+layout: build/layout/slice.gds
+
+build/lvs/slice.spice: $(SLICE_LEAVES:%=build/lvs/%.spice) spice/slice.spice
+	cat $^ > $@
+
+build/layout/slice.gds: layout/slice.tcl build/lvs/slice.spice
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/slice.tcl \
+	    < /dev/null > slice.log 2>&1
+	@grep -e '^slice layout:' -e '^Error' $(@D)/slice.log | grep -v ' row '
+	test -s $@
+
+layout-snapshot: build/layout/slice.gds
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=doc/slice_layout.png

@@ -1,7 +1,8 @@
 # Whole-macro conversion from power-down
 
-source [file join [pwd] scripts bench_common.tcl]
+source [file join [pwd] scripts core_bench.tcl]
 source [file join $root scripts conv_score.tcl]
+source [file join $root scripts wake_states.tcl]
 
 set vdd [setting SIGNOFF_VDD]
 set dir [setting SIGNOFF_DIR]
@@ -10,6 +11,12 @@ set period [expr {1000.0 / $fsMhz}]
 set firstEdge 2.0
 set limit 50.0
 set overdrive 0.005
+set sleepCycles 6
+set offRail 0.05
+set start [clock milliseconds]
+
+# Trim at 200 MS/s
+set code [run_trim $dir 5.0]
 
 # Build the sample plan: one input value a cycle, with wake-ups around it
 proc edge_time {cycle} {
@@ -17,70 +24,76 @@ proc edge_time {cycle} {
 }
 
 set inputs {}
-set pdChanges {}
+set events {{0 1}}
+set wakes {}
 proc add_sample {volts} {
     lappend ::inputs $volts
 }
 
-# Wake-up hold: stay 5 mV from the middle tap until the first code is overdue
-proc wake_up {volts sleepCycles} {
+# Sleep, then release PD at a phase of the clock; the input stays 5 mV from the
+# middle tap from power-down until the first code is overdue
+proc wake_up {volts sleepCycles phase} {
     for {set i 0} {$i < $sleepCycles} {incr i} {
         add_sample $volts
     }
-    set release [expr {[edge_time [llength $::inputs]] - $::period + 1.3}]
-    lappend ::pdChanges [list $release 0]
+    set release [expr {[edge_time [expr {[llength $::inputs] - 1}]] + $phase * $::period}]
+    lappend ::events [list $release 0]
+    lappend ::wakes [list $release $phase $volts]
     while {[edge_time [expr {[llength $::inputs] + 2}]] < $release + $::limit + 2 * $::period} {
         add_sample $volts
     }
-    return $release
 }
 
-proc overdrive_pairs {taps} {
-    foreach k $taps {
-        set tap [ideal_tap $k]
-        foreach {before after} [list 0.98 [expr {$tap - $::overdrive}] 0.82 [expr {$tap + $::overdrive}] \
-                0.98 [expr {$tap + $::overdrive}] 0.82 [expr {$tap - $::overdrive}]] {
-            add_sample $before
-            add_sample $after
-        }
+# Power down once the last scored code has been read; two filler samples are never scored
+proc fall_asleep {} {
+    add_sample [ideal_tap 4]
+    add_sample [ideal_tap 4]
+    lappend ::events [list [expr {[edge_time [llength $::inputs]] - 0.4 * $::period + 1.0}] 1]
+}
+
+# 5 mV after full-scale samples of both signs, opposite sign first, then the same sign
+proc overdrive_pairs {k} {
+    set tap [ideal_tap $k]
+    foreach {before after} [list 0.98 [expr {$tap - $::overdrive}] 0.82 [expr {$tap + $::overdrive}] \
+            0.98 [expr {$tap + $::overdrive}] 0.82 [expr {$tap - $::overdrive}]] {
+        add_sample $before
+        add_sample $after
     }
 }
 
 set middle [ideal_tap 4]
-set releases {}
+set above [expr {$middle + $overdrive}]
+set below [expr {$middle - $overdrive}]
 
-# First wake-up above the middle tap, then every code up and down
-lappend releases [wake_up [expr {$middle + $overdrive}] 3]
-for {set code 0} {$code <= 7} {incr code} {
-    add_sample [expr {0.83 + 0.02 * $code}]
+# First wake-up from the start, then every code up and down
+wake_up $above 3 0.0
+for {set n 0} {$n <= 7} {incr n} {
+    add_sample [expr {0.83 + 0.02 * $n}]
 }
-for {set code 7} {$code >= 0} {incr code -1} {
-    add_sample [expr {0.83 + 0.02 * $code}]
+for {set n 7} {$n >= 0} {incr n -1} {
+    add_sample [expr {0.83 + 0.02 * $n}]
 }
-overdrive_pairs {1 4 7}
-add_sample $middle
-add_sample $middle
+fall_asleep
 
-# Sleep after the last scored code has been read, then wake up below the middle tap
-set sleepStart [expr {[edge_time [llength $inputs]] - 0.4 * $period + 1.0}]
-lappend pdChanges [list $sleepStart 1]
-lappend releases [wake_up [expr {$middle - $overdrive}] 4]
-overdrive_pairs {4}
-add_sample $middle
-add_sample $middle
+# Later wake-ups from full power-down at the other clock phases
+foreach phase {0.25 0.5 0.75} volts [list $below $above $below] k {1 4 7} {
+    wake_up $volts $sleepCycles $phase
+    overdrive_pairs $k
+    fall_asleep
+}
 set cycles [llength $inputs]
 set stop [expr {[edge_time $cycles] + 0.5 * $period}]
 
-# Stimulus: input changes 1 ns after each falling clock edge
+# Stimulus: input changes 1 ns after each falling clock edge; PD edges are centred on their times
 set changeTimes {}
 for {set n 0} {$n < $cycles} {incr n} {
     lappend changeTimes [expr {[edge_time $n] - 0.5 * $period + 1.0}]
 }
 set pdTimes {0}
 set pdValues [list $vdd]
-foreach change $pdChanges {
-    lassign $change time level
-    lappend pdTimes $time
+foreach event [lrange $events 1 end] {
+    lassign $event time level
+    lappend pdTimes [expr {$time - 0.05}]
     lappend pdValues [expr {$level * $vdd}]
 }
 
@@ -91,10 +104,12 @@ lappend deck \
     "vclk CLKS 0 pulse(0 {vdd} [format %.4gn [expr {$firstEdge - 0.05}]] 100p 100p [format %.4gn [expr {0.5 * $period - 0.1}]] [format %.4gn $period])" \
     "rclk CLKS CLK 50" \
     "vpd PDS 0 [staircase $pdTimes $pdValues 0.1]" \
-    "rpd PDS PD 50" \
-    "rbias2 VDD BIAS2 1k" \
-    "rbias1 VDD BIAS1 1k" \
-    "rbias0 VDD BIAS0 1k" \
+    "rpd PDS PD 50"
+foreach bit {2 1 0} {
+    set rail [expr {($code >> $bit) & 1 ? "VDD" : "VSS"}]
+    lappend deck "rbias$bit $rail BIAS$bit 1k"
+}
+lappend deck \
     "xdut VDD VSS VIN VREFH VREFL IREF CLK PD BIAS2 BIAS1 BIAS0 CODE2 CODE1 CODE0 VALID ravslice" \
     "cload2 CODE2 0 5f" \
     "cload1 CODE1 0 5f" \
@@ -102,70 +117,86 @@ lappend deck \
     "cloadv VALID 0 5f" \
     ".end"
 set deckPath [file join $dir conv.sp]
-set channel [open $deckPath w]
-puts $channel [join $deck \n]
-close $channel
+write_deck $deckPath $deck
 
-# Run the transient once and keep the outputs
-set start [clock milliseconds]
+# Run the transient once and keep the outputs and the bias lines
+set vectors {v(valid) v(code2) v(code1) v(code0) v(vin) v(pd) v(xdut.vbn) v(xdut.vbp) v(xdut.vbc) v(xdut.cclk)}
 set session [::spice::start $deckPath [file join $dir conv.log]]
-::spice::send $session "save valid code2 code1 code0 pd vin"
-::spice::transient $session 20p [format %.4gn $stop]
-::spice::send $session "set wr_singlescale"
-::spice::send $session "set wr_vecnames"
-set dataPath [file join $dir conv.data]
-::spice::send $session "wrdata $dataPath v(VALID) v(CODE2) v(CODE1) v(CODE0) v(VIN) v(PD)"
+::spice::send $session "save [join $vectors { }]"
+::spice::transient $session $coreStep [format %.4gn $stop]
+set waves [read_waves $session [file join $dir conv.data] $vectors]
 ::spice::stop $session
-# Look vectors up in lower case, because ngspice keeps the case in which they were named
-foreach {name values} [read_columns $dataPath] {
-    set wave([string tolower $name]) $values
-}
-set times {}
-foreach t $wave(time) {
-    lappend times [expr {$t * 1e9}]
+set times [dict get $waves time_ns]
+
+# Every wake-up must start from full power-down
+set shallow 0
+foreach wake $wakes {
+    lassign $wake release
+    set at [expr {$release - 0.1}]
+    set vbn [value_at $times [dict get $waves v(xdut.vbn)] $at]
+    set vbp [value_at $times [dict get $waves v(xdut.vbp)] $at]
+    set vbc [value_at $times [dict get $waves v(xdut.vbc)] $at]
+    puts [format "# before release at %.2f ns: VBN %.4f VBP %.4f VBC %.4f V" $release $vbn $vbp $vbc]
+    if {$vbn > $offRail || $vbc > $offRail || $vbp < $vdd - $offRail} {
+        puts [format "# sleep before %.2f ns did not reach full power-down" $release]
+        incr shallow
+    }
 }
 
-# Sample the registered outputs 60 % into each cycle
-set edges {}
-set sleepEnd [lindex $releases 0]
-for {set m 0} {$m <= $cycles} {incr m} {
-    set at [expr {[edge_time $m] + 0.6 * $period}]
-    if {$at > [lindex $times end]} {
-        break
+# Input changes against the CCLK falls
+set falls {}
+set previous {}
+foreach time $times volts [dict get $waves v(xdut.cclk)] {
+    if {$previous ne {} && $previous >= 0.5 * $vdd && $volts < 0.5 * $vdd} {
+        lappend falls $time
     }
-    set state sleep
-    foreach release $releases {
-        if {[edge_time $m] > $release} {
-            set state [expr {[edge_time $m] >= $release + $limit ? "due" : "waking"}]
+    set previous $volts
+}
+set gaps {}
+foreach change $changeTimes {
+    set last {}
+    foreach fall $falls {
+        if {$fall > $change} {
+            break
         }
+        set last $fall
     }
-    if {[edge_time $m] > $sleepStart && [edge_time $m] < [lindex $releases 1]} {
-        set state sleep
+    if {$last ne {} && $change - $last < $period} {
+        lappend gaps [expr {$change + 0.05 - $last}]
     }
-    set expected [expr {$m >= 2 ? [ideal_code [lindex $inputs [expr {$m - 2}]]] : 0}]
-    set record [list [edge_time $m] $state $expected]
-    foreach name {v(valid) v(code2) v(code1) v(code0)} {
-        lappend record [value_at $times $wave($name) $at]
-    }
-    lappend edges $record
 }
-set wakes {}
-set validWave [set wave(v(valid))]
-foreach release $releases {
-    lappend wakes [list $release [::conv::crossing $times $validWave [expr {$vdd / 2}] $release]]
+if {[llength $gaps]} {
+    puts [format "# input changes %.3f to %.3f ns after the CCLK fall" [tcl::mathfunc::min {*}$gaps] [tcl::mathfunc::max {*}$gaps]]
 }
-set result [::conv::score $edges $wakes $vdd]
+
+# Score each registered code
+set edgeTimes {}
+set expected {}
+for {set m 0} {$m <= $cycles} {incr m} {
+    lappend edgeTimes [edge_time $m]
+    lappend expected [expr {$m >= 2 ? [ideal_code [lindex $inputs [expr {$m - 2}]]] : 0}]
+}
+set records [code_records $waves $edgeTimes $expected $events $limit $period]
+set wakeRises {}
+foreach wake $wakes {
+    lassign $wake release phase volts
+    set rise [::conv::crossing $times [dict get $waves v(valid)] [expr {$vdd / 2}] $release]
+    lappend wakeRises [list $release $rise]
+    set each [::conv::score $records [list [list $release $rise]] $vdd]
+    puts [format "# wake-up at phase %.2f, input %.3f V: %.3f ns" $phase $volts [dict get $each t_valid_ns]]
+}
+set result [::conv::score $records $wakeRises $vdd]
 
 # Write the code table for the demo and the datasheet plot
 set tablePath [file join $dir conv_codes.txt]
 set channel [open $tablePath w]
 puts $channel "edge_ns sample_v expected code valid state"
-foreach record $edges {
-    lassign $record time state expected valid c2 c1 c0
+foreach record $records {
+    lassign $record time state wanted valid c2 c1 c0
     set m [expr {round(($time - $firstEdge) / $period)}]
     set sample [expr {$m >= 2 ? [lindex $inputs [expr {$m - 2}]] : "-"}]
-    set code [::conv::decode $c2 $c1 $c0 $vdd]
-    puts $channel [format "%.3f %s %d %s %s %s" $time $sample $expected $code [::conv::bit $valid $vdd] $state]
+    set got [::conv::decode $c2 $c1 $c0 $vdd]
+    puts $channel [format "%.3f %s %d %s %s %s" $time $sample $wanted $got [::conv::bit $valid $vdd] $state]
 }
 close $channel
 
@@ -174,5 +205,10 @@ foreach line [dict get $result report] {
 }
 puts "errors = [dict get $result errors]"
 puts [format "t_valid_ns = %.3f" [dict get $result t_valid_ns]]
-puts [format "samples = %d" [llength $edges]]
+puts [format "samples = %d" [llength $records]]
+puts [format "shallow_sleeps = %d" $shallow]
 puts [format "run_s = %.1f" [expr {([clock milliseconds] - $start) / 1000.0}]]
+if {$shallow} {
+    puts stderr "conv: $shallow wake-ups did not start from full power-down"
+    exit 1
+}

@@ -1,10 +1,12 @@
 # Preamplifier loop margins
 
 source [file join [pwd] scripts bench_common.tcl]
+source [file join $root scripts loop_margin.tcl]
 
 set dir [setting SIGNOFF_DIR]
 set netlist [setting SIGNOFF_NETLIST]
 set header [setting SIGNOFF_HEADER]
+set tap 0.82
 
 # Read the preamplifier subcircuit
 proc subckt_text {path name} {
@@ -68,18 +70,24 @@ proc split_terminal {lines device position net newName} {
     return $result
 }
 
+# Copy one device onto new nets, keeping its model and sizes
+proc replica {lines device newName drain gate source bulk} {
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $fields 0] $device]} {
+            return [join [concat $newName $drain $gate $source $bulk [lrange $fields 5 end]] " "]
+        }
+    }
+    error "device $device not found in the preamplifier"
+}
+
+# Rename a preamplifier copy and add lines before its .ends
+proc variant {lines name extra} {
+    set lines [lreplace $lines 0 0 [regsub -nocase {^\.subckt\s+preamp} [lindex $lines 0] ".subckt $name"]]
+    return [linsert $lines end-1 {*}$extra]
+}
+
 set preamp [joined [subckt_text $netlist preamp]]
-
-# Break the CMFB loop at the tail gate of gm2, and the auto-zero loop at gm2's gates
-set cmfbCopy [split_terminal $preamp XMT2 2 CMX CMXB]
-set cmfbCopy [lreplace $cmfbCopy 0 0 [regsub -nocase {^\.subckt\s+preamp} [lindex $cmfbCopy 0] ".subckt preamp_cmfb"]]
-set cmfbCopy [linsert $cmfbCopy end-1 "lbreak CMX CMXB 1e6" "cbreak CMXB PROBE 1" "vprobe PROBE 0 dc 0 ac 1"]
-
-set azCopy [split_terminal $preamp XM5 2 HP HPB]
-set azCopy [split_terminal $azCopy XM6 2 HN HNB]
-set azCopy [lreplace $azCopy 0 0 [regsub -nocase {^\.subckt\s+preamp} [lindex $azCopy 0] ".subckt preamp_az"]]
-set azCopy [linsert $azCopy end-1 "lbreakp HP HPB 1e6" "lbreakn HN HNB 1e6" \
-    "cbreakp HPB PROBEP 1" "cbreakn HNB PROBEN 1" "vprobep PROBEP 0 dc 0 ac 0.5" "vproben PROBEN 0 dc 0 ac -0.5"]
 
 # Devices whose saturation the report lists
 set devices {}
@@ -91,7 +99,7 @@ foreach line $preamp {
 
 # Write one deck around a preamplifier copy in a given phase state
 proc loop_deck {path title copy cell amplify measures} {
-    global header netlist
+    global header netlist tap
     set lines [list $title ".include $header" ".include $netlist"]
     lappend lines {*}$copy
     if {$amplify} {
@@ -99,15 +107,15 @@ proc loop_deck {path title copy cell amplify measures} {
     } else {
         lassign {{vdd} 0 0 {vdd} {vdd} 0} sht shtb smp smpb az azb
     }
-    lappend lines "vdd VDD 0 {vdd}" "vsupply SUPPLY 0 {vdd}" "iref SUPPLY IREF 20u"
+    lappend lines "vdd VDD 0 {vdd}" "vddp VDDP 0 {vdd}" "vsupply SUPPLY 0 {vdd}" "iref SUPPLY IREF 20u"
     lappend lines "rb2 VDD BIAS2 1k" "rb1 VDD BIAS1 1k" "rb0 VDD BIAS0 1k" "rpd 0 PD 1k"
     lappend lines "xbias VDD 0 IREF BIAS2 BIAS1 BIAS0 PD VBN VBP VBC bias"
-    lappend lines "vref VREF 0 0.9" "vin VINS 0 0.9" "rin VINS VIN 200"
+    lappend lines "vref VREF 0 $tap" "vin VINS 0 $tap" "rin VINS VIN 200"
     foreach {net value} [list SMP $smp SMPB $smpb SHT $sht SHTB $shtb AZ $az AZB $azb EQ 0 EQB {vdd} LAT 0 LATB {vdd} ST 0 STB {vdd}] {
         set low [string tolower $net]
         lappend lines "v$low ${net}S 0 $value" "r$low ${net}S $net 50"
     }
-    lappend lines "xpreamp VDD 0 VIN VREF OUTP OUTN SMP SMPB SHT SHTB AZ AZB EQ EQB VBN VBP VBC $cell"
+    lappend lines "xpreamp VDDP 0 VIN VREF OUTP OUTN SMP SMPB SHT SHTB AZ AZB EQ EQB VBN VBP VBC $cell"
     lappend lines "xfollower VDD 0 OUTP OUTN LINP LINN VBN follower"
     lappend lines "xlatch VDD 0 LINP LINN LAT LATB ST STB Q latch" "cq Q 0 5f"
     lappend lines ".control" "set num_threads=1" {*}$measures ".endc" ".end"
@@ -118,52 +126,38 @@ proc loop_deck {path title copy cell amplify measures} {
 
 # Run ngspice on a deck and collect its 'name = value' lines
 proc run_deck {path} {
-    global dir
     set log [file rootname $path].log
     if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
         error "ngspice failed on $path: $message"
     }
     set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -nocase {simulation\(s\) aborted|timestep too small|fatal} $text]} {
+        error "ngspice failed on $path, see $log"
+    }
     set values {}
-    while {[gets $channel line] >= 0} {
-        if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} $line -> name number] && [string is double -strict $number]} {
+    foreach line [split $text "\n"] {
+        if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)$} [string trim $line] -> name number] && [string is double -strict $number]} {
             dict set values $name $number
         }
     }
-    close $channel
     return $values
 }
 
-# Phase margin lines for a loop gain vector
-proc margin_lines {expression} {
-    return [list "ac dec 40 1e4 1e11" "let loopgain = $expression" \
-        "meas ac unity when vdb(loopgain)=0 fall=1" \
-        "meas ac phase find vp(loopgain) at=unity" \
-        "let margin = 180 + phase * 180 / pi" \
-        {echo "unity_hz = $&unity"} {echo "margin_deg = $&margin"}]
-}
-
-# Loop gains with real follower and latch loads
-puts "# loops: CMFB in auto-zero and in amplify, auto-zero loop with its switches closed"
-set margins {}
-foreach {label copy cell amplify expression} [list \
-        cmfb_az $cmfbCopy preamp_cmfb 0 {-v(xpreamp.cmx)/v(xpreamp.cmxb)} \
-        cmfb_amp $cmfbCopy preamp_cmfb 1 {-v(xpreamp.cmx)/v(xpreamp.cmxb)} \
-        az $azCopy preamp_az 0 {-(v(xpreamp.hp)-v(xpreamp.hn))/(v(xpreamp.hpb)-v(xpreamp.hnb))}] {
-    set deck [file join $dir loops_$label.sp]
-    loop_deck $deck "ravslice preamplifier loop $label" $copy $cell $amplify [margin_lines $expression]
-    set values [run_deck $deck]
-    foreach key {unity_hz margin_deg} {
-        if {![dict exists $values $key]} {
-            error "loop $label: no $key in [file rootname $deck].log"
-        }
+proc need {values name path} {
+    if {![dict exists $values $name]} {
+        error "no $name in [file rootname $path].log"
     }
-    puts [format "# loop %s unity gain at %.3g Hz, margin %.1f deg" $label [dict get $values unity_hz] [dict get $values margin_deg]]
-    dict set margins $label [dict get $values margin_deg]
+    return [dict get $values $name]
 }
 
-# Saturation margins at the auto-zero operating point
+# Operating point in auto-zero, which sets every break's DC point
 set measures [list "op"]
+foreach {node path} {outp outp outn outn hp xpreamp.hp hn xpreamp.hn tail1 xpreamp.tail1 tail2 xpreamp.tail2 cmx xpreamp.cmx} {
+    lappend measures "let v_$node = v($path)" "echo \"v_$node = \$&v_$node\""
+}
+lappend measures "let preamp_a = i(vddp)" {echo "preamp_a = $&preamp_a"}
 foreach {name model} $devices {
     set device "@m.xpreamp.$name.m$model"
     lappend measures "let margin_$name = 1000 * (abs(${device}\[vds\]) - abs(${device}\[vdsat\]))"
@@ -171,18 +165,74 @@ foreach {name model} $devices {
 }
 set deck [file join $dir loops_op.sp]
 loop_deck $deck "ravslice preamplifier operating point" $preamp preamp 0 $measures
-set values [run_deck $deck]
-foreach {name model} $devices {
-    if {![dict exists $values sat_$name]} {
-        error "no saturation margin for $name"
-    }
-    set role amplifier
-    if {[regexp {^xm[sae]\d} $name]} {
-        set role "switch, triode expected"
-    }
-    puts [format "# %s %s vds minus vdsat %.0f mV (%s)" $name $model [dict get $values sat_$name] $role]
+set op [run_deck $deck]
+foreach node {outp outn hp hn tail1 tail2 cmx} {
+    set level($node) [need $op v_$node $deck]
 }
 
-set cmfbWorst [expr {min([dict get $margins cmfb_az], [dict get $margins cmfb_amp])}]
+# Break the CMFB loop at the gm2 tail gate; a replica of the tail keeps its load on CMX
+set cmfbBreak [list \
+    [replica $preamp XMT2 XMT2R TAIL2R CMX VSS VSS] \
+    "vtail2r TAIL2R VSS dc $level(tail2)" \
+    "lbreak CMX CMXB 1e6" "cbreak CMXB PROBE 1" "vprobe PROBE VSS dc 0 ac 1"]
+set cmfbCopy [variant [split_terminal $preamp XMT2 2 CMX CMXB] preamp_cmfb $cmfbBreak]
+
+# In amplify, the hold nodes start from their auto-zeroed levels through 1 Gohm, open at AC and small against gate leakage
+set holds [list "rholdp HP HPSET 1e9" "vholdp HPSET VSS dc $level(hp)" \
+    "rholdn HN HNSET 1e9" "vholdn HNSET VSS dc $level(hn)"]
+set cmfbAmplifyCopy [variant [split_terminal $preamp XMT2 2 CMX CMXB] preamp_cmfb_amp [concat $cmfbBreak $holds]]
+
+# Break the auto-zero loop at gm2's gates; replicas keep their load on the hold nodes
+set azCopy [split_terminal $preamp XM5 2 HP HPB]
+set azCopy [split_terminal $azCopy XM6 2 HN HNB]
+set azCopy [variant $azCopy preamp_az [list \
+    [replica $preamp XM5 XM5R OUTPR HP TAIL2R VSS] \
+    [replica $preamp XM6 XM6R OUTNR HN TAIL2R VSS] \
+    "voutpr OUTPR VSS dc $level(outp)" "voutnr OUTNR VSS dc $level(outn)" "vtail2r TAIL2R VSS dc $level(tail2)" \
+    "lbreakp HP HPB 1e6" "lbreakn HN HNB 1e6" \
+    "cbreakp HPB PROBEP 1" "cbreakn HNB PROBEN 1" \
+    "vprobep PROBEP VSS dc 0 ac 0.5" "vproben PROBEN VSS dc 0 ac -0.5"]]
+
+# Loop gains with real follower and latch loads, positive for negative feedback
+puts "# loops at a $tap V tap: CMFB in auto-zero and in amplify, auto-zero loop with its switches closed"
+set margins {}
+foreach {label copy cell amplify expression} [list \
+        cmfb_az $cmfbCopy preamp_cmfb 0 {-v(xpreamp.cmx)/v(xpreamp.cmxb)} \
+        cmfb_amp $cmfbAmplifyCopy preamp_cmfb_amp 1 {-v(xpreamp.cmx)/v(xpreamp.cmxb)} \
+        az $azCopy preamp_az 0 {-(v(xpreamp.hp)-v(xpreamp.hn))/(v(xpreamp.hpb)-v(xpreamp.hnb))}] {
+    set deck [file join $dir loops_$label.sp]
+    set data [file join $dir loops_$label.data]
+    file delete $data
+    loop_deck $deck "ravslice preamplifier loop $label" $copy $cell $amplify [list \
+        "op" "let v_cmx = v(xpreamp.cmx)" {echo "v_cmx = $&v_cmx"} \
+        "ac dec 40 1e4 1e11" "let loopgain = $expression" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata $data loopgain"]
+    set values [run_deck $deck]
+
+    # The break must not move the operating point
+    set drift [expr {1000.0 * abs([need $values v_cmx $deck] - $level(cmx))}]
+    if {$drift > 1.0} {
+        error [format "loop %s: the break moved CMX by %.1f mV" $label $drift]
+    }
+    if {[catch {::loop::margin [::loop::read_gain $data]} result]} {
+        error "loop $label: $result"
+    }
+    puts [format "# loop %s: low-frequency gain %.1f, unity gain at %.3g Hz, margin %.1f deg" $label \
+        [dict get $result low_gain] [dict get $result unity_hz] [dict get $result margin_deg]]
+    dict set margins $label [dict get $result margin_deg]
+}
+
+# Report the operating point and every device's saturation margin
+puts [format "# auto-zero at a %.2f V tap: output common mode %.3f V, gm1 tail %.3f V, gm2 tail %.3f V, preamplifier supply %.1f uA" \
+    $tap [expr {0.5 * ($level(outp) + $level(outn))}] $level(tail1) $level(tail2) [expr {-1e6 * [need $op preamp_a $deck]}]]
+foreach {name model} $devices {
+    set role amplifier
+    if {[regexp {^xm[saec]\d} $name]} {
+        set role "switch or clamp, triode or off expected"
+    }
+    puts [format "# %s %s vds minus vdsat %.0f mV (%s)" $name $model [need $op sat_$name $deck] $role]
+}
+
+lassign [::loop::worst [dict filter $margins key cmfb_*]] cmfbLabel cmfbWorst
 puts [format "cmfb_pm_deg = %.1f" $cmfbWorst]
 puts [format "az_pm_deg = %.1f" [dict get $margins az]]

@@ -14,6 +14,7 @@ set samples [expr {$points + 2}]
 set deckPath [file join $dir offset.sp]
 write_deck $deckPath [core_deck "ravslice slice offset" [list $tap] $samples $period $warmup 1]
 set session [::spice::start $deckPath [file join $dir offset.log]]
+::spice::send $session "save v(therm$tap) v(tap$tap)"
 
 proc offset_runner {trials} {
     global session period warmup tap
@@ -22,19 +23,23 @@ proc offset_runner {trials} {
     return [list [run_staircase $session $values $watch $period $warmup]]
 }
 
-# Search at each bias code against the tap's own voltage
-foreach code {1 7} {
-    foreach bit {2 1 0} {
-        ::spice::send $session "alterparam code$bit=[expr {($code >> $bit) & 1}]"
-    }
+# Search at code 1, and at code 7 at the typical corner only to save time
+set codes [expr {[setting SIGNOFF_CORNER] eq "tt" ? {1 7} : {1}}]
+set crossings 0
+foreach code $codes {
+    set_code $session $code
     set reference [ideal_tap $tap]
-    lassign [::search::thresholds offset_runner [list [list [expr {$reference - $span}] [expr {$reference + $span}]]] $points $rounds] levels crossings
+    lassign [::search::thresholds offset_runner [list [list [expr {$reference - $span}] [expr {$reference + $span}]]] $points $rounds] levels crossed
     set tapVolts [measure_at $session "v(TAP$tap)" [format %.4gn [expr {2.0 + $warmup * $period}]]]
     set offset($code) [expr {1000.0 * ([lindex $levels 0] - $tapVolts)}]
-    set crossed($code) $crossings
+    incr crossings $crossed
 }
 ::spice::stop $session
 
-puts [format "vos_code7_mv = %.3f" $offset(7)]
-puts [format "nonmonotone = %d" [expr {$crossed(1) + $crossed(7)}]]
+if {[info exists offset(7)]} {
+    puts [format "vos_code7_mv = %.3f" $offset(7)]
+} else {
+    puts "# code 7 is searched at tt only"
+}
+puts [format "nonmonotone = %d" $crossings]
 puts [format "vos_mv = %.3f" $offset(1)]

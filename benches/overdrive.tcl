@@ -3,54 +3,40 @@
 source [file join [pwd] scripts core_bench.tcl]
 
 set dir [setting SIGNOFF_DIR]
+set vdd [setting SIGNOFF_VDD]
 set fsMhz [setting SIGNOFF_FS_MHZ 200]
 set period [expr {1000.0 / $fsMhz}]
 set warmup 8
-set overdrive 0.005
 set taps {1 2 3 4 5 6 7}
+set start [clock milliseconds]
 
-# Full scale of the other sign, then 5 mV, both signs at every tap
-set values {}
-set checks {}
+# Trim at 200 MS/s, whatever the rate under test
+set code [run_trim $dir 5.0]
+
+# Run the whole core on the pattern at the trimmed code
+set thresholds {}
 foreach k $taps {
-    set tap [ideal_tap $k]
-    foreach {before after} [list 0.98 [expr {$tap - $overdrive}] 0.82 [expr {$tap + $overdrive}]] {
-        lappend values $before
-        lappend checks {}
-        lappend values $after
-        lappend checks [list $k [expr {$after > $tap}]]
-    }
+    lappend thresholds [ideal_tap $k]
 }
-
+set samples [::overdrive::pattern $taps $thresholds 0.005]
+set values {}
+foreach sample $samples {
+    lappend values [lindex $sample 0]
+}
 set deckPath [file join $dir overdrive.sp]
-write_deck $deckPath [core_deck "ravslice overdrive recovery" $taps [llength $values] $period $warmup 7]
+write_deck $deckPath [core_deck "ravslice overdrive recovery" $taps [llength $values] $period $warmup $code]
 set session [::spice::start $deckPath [file join $dir overdrive.log]]
-
-# Run every slice on the whole pattern and read the decisions that count
-set errors 0
-set otherErrors 0
+::spice::send $session "save [join [lmap k $taps {string cat "v(therm" $k ")"}] { }]"
 run_pattern $session $values $period $warmup
-set vdd [setting SIGNOFF_VDD]
-set n 0
-foreach value $values check $checks {
-    set at [format %.4gn [expr {[sample_edge [expr {$n + 1}] $period $warmup] + 0.25 * $period}]]
-    foreach k $taps {
-        set volts [measure_at $session "v(THERM$k)" $at]
-        set decision [expr {$volts > 0.5 * $vdd}]
-        set wanted [expr {$value > [ideal_tap $k]}]
-        set firm [expr {$volts > 0.8 * $vdd || $volts < 0.2 * $vdd}]
-        if {$check ne {} && [lindex $check 0] == $k} {
-            if {$decision != [lindex $check 1] || !$firm} {
-                incr errors
-                puts [format "# tap %d, %.4f V after full scale: decided %d (%.3f V)" $k $value $decision $volts]
-            }
-        } elseif {$decision != $wanted || !$firm} {
-            incr otherErrors
-        }
-    }
-    incr n
-}
+set readings [read_outputs $session [llength $values] $taps $period $warmup]
 ::spice::stop $session
-puts "decisions = [llength [lsearch -all -not $checks {}]]"
-puts "other_errors = $otherErrors"
-puts "errors = $errors"
+
+# Count every wrong decision, the 5 mV ones beside
+set result [::overdrive::score $samples $taps $thresholds $readings $vdd]
+foreach line [dict get $result report] {
+    puts "# $line"
+}
+puts "decisions = [dict get $result decisions]"
+puts "errors_5mv = [dict get $result errors_5mv]"
+puts "errors = [dict get $result errors]"
+puts [format "run_s = %.1f" [expr {([clock milliseconds] - $start) / 1000.0}]]

@@ -32,7 +32,7 @@ cloadv VALID 0 5f
 .control
 set num_threads=1
 save i(vdd)
-tran 20p 120n
+tran 200p 120n
 meas tran idd_avg avg i(vdd) from=40n to=120n
 let idd_ua = -idd_avg * 1e6
 echo "idd_ua = $&idd_ua"

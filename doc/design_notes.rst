@@ -130,8 +130,19 @@ at that corner. This is still open.
 Power-down leakage at ff, 85 C
 ------------------------------
 
-The pd bench draws 10.3 uA at ff, 1.9 V and 85 C against 2 uA, and 0.06 to 0.18 uA at
+The pd bench drew 10.3 uA at ff, 1.9 V and 85 C against 2 uA, and 0.06 to 0.18 uA at
 the other corners. An operating-point run of the same deck (not kept in the project)
-puts most of it in the phase drivers and the latches, whose inverters stay on VDD in
-power-down with a static CCLK. A power-down header on those two blocks is the planned
-fix. This is still open.
+put most of it in the phase drivers and the latches, whose inverters stay on VDD in
+power-down with a static CCLK. Device runs at ff, 1.9 V and 85 C with the full supply
+across an off device give 48 nA per um of width for pfet_01v8 at L 0.15, 0.08 nA for
+pfet_01v8_hvt, a few pA for pfet_01v8 at L 0.35, 393 nA for pfet_01v8_lvt at L 0.35 and
+44 pA for nfet_01v8. The double-tail latch rests in evaluate with its W 22 input device
+across the supply in every slice.
+
+Every gate PMOS of the phase drivers and the latch is now pfet_01v8_hvt, as in the
+kit's standard cells, and so is the latch's input device. The hvt devices carry 0.71 to
+0.77 of the on-current of pfet_01v8, so each was widened by 1.4. The slice has a PD
+port, and the phase drivers hold SMP, SHT and LAT low while it is high, so the input
+and tap switches are open and the latch rests in reset. The bias block's mirror PMOS
+are hvt too. The pd bench now draws 0.089 uA at ff_hot (``signoff sim`` of the pd bench
+at ff_hot on the schematic).

@@ -46,6 +46,12 @@ proc deck_head {title {withLogic 0}} {
     return $lines
 }
 
+proc write_deck {path deck} {
+    set channel [open $path w]
+    puts $channel [join $deck \n]
+    close $channel
+}
+
 # Supply, ladder references and the bias reference current
 proc reference_sources {} {
     return [list \
@@ -117,4 +123,49 @@ proc value_at {times values at} {
         return $v1
     }
     return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}
+
+# Run a measure and return its value; a failed measure must not leave an old value
+proc measure {session name spec} {
+    set lines [::spice::send $session "meas tran $name $spec"]
+    foreach line $lines {
+        if {[regexp "^$name\\s*=\\s*(\\S+)" [string trim $line] -> value]} {
+            return [::spice::seconds $value]
+        }
+    }
+    error "measure $name gave no value"
+}
+
+# Write vectors to a file and read them back by lower-case name, with time in ns
+proc read_waves {session path vectors} {
+    ::spice::send $session "set wr_singlescale"
+    ::spice::send $session "set wr_vecnames"
+    ::spice::send $session "wrdata $path [join $vectors { }]"
+    set waves {}
+    foreach {name values} [read_columns $path] {
+        dict set waves [string tolower $name] $values
+    }
+    if {![dict exists $waves time]} {
+        error "$path has no time column"
+    }
+    dict set waves time_ns [lmap t [dict get $waves time] {expr {$t * 1e9}}]
+    return $waves
+}
+
+# Output records {time state expected valid code2 code1 code0}, sampled 60 % into each cycle
+proc code_records {waves edgeTimes expected events limit period} {
+    set times [dict get $waves time_ns]
+    set records {}
+    foreach edge $edgeTimes code $expected {
+        set at [expr {$edge + 0.6 * $period}]
+        if {$at > [lindex $times end]} {
+            break
+        }
+        set record [list $edge [::wake::state $edge $events $limit] $code]
+        foreach name {v(valid) v(code2) v(code1) v(code0)} {
+            lappend record [value_at $times [dict get $waves $name] $at]
+        }
+        lappend records $record
+    }
+    return $records
 }

@@ -42,12 +42,22 @@ proc ::spice::send {session command} {
         }
         lappend lines $line
     }
-    foreach line $lines {
-        if {[regexp -nocase {^(error|fatal)|simulation interrupted|no such vector|not found} [string trim $line]]} {
-            error "ngspice failed on '$command': $line"
-        }
+    set failure [::spice::failure $lines]
+    if {$failure ne {}} {
+        error "ngspice failed on '$command': $failure"
     }
     return $lines
+}
+
+# First line of ngspice output that reports a failure, or nothing
+proc ::spice::failure {lines} {
+    set pattern {^(error|fatal)|simulation interrupted|simulation\(s\) aborted|timestep too small|no such vector|not found}
+    foreach line $lines {
+        if {[regexp -nocase $pattern [string trim $line]]} {
+            return $line
+        }
+    }
+    return {}
 }
 
 # Evaluate a vector expression to one number
@@ -63,13 +73,28 @@ proc ::spice::value {session expression} {
 }
 
 # Run a transient and fail unless it reached its end
-proc ::spice::transient {session step stop} {
-    set lines [::spice::send $session "tran $step $stop"]
+proc ::spice::transient {session step stop {tmax {}}} {
+    set command "tran $step $stop"
+    if {$tmax ne {}} {
+        append command " 0 $tmax"
+    }
+    set lines [::spice::send $session $command]
     set reached [::spice::value $session "time\[length(time)-1\]"]
     if {$reached < 0.999 * [::spice::seconds $stop]} {
         error "transient stopped at $reached s of $stop"
     }
     return $lines
+}
+
+# Make the circuit with a given title the current one
+proc ::spice::select {session title} {
+    foreach line [::spice::send $session setcirc] {
+        if {[regexp {^\s*(?:Current\s+)?(\d+)\s+(.*?)\s*$} $line -> number name] && [string equal -nocase $name $title]} {
+            ::spice::send $session "setcirc $number"
+            return $number
+        }
+    }
+    error "no circuit titled '$title'"
 }
 
 # Convert a SPICE number with a scale suffix to seconds or plain units
