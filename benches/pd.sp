@@ -1,5 +1,4 @@
 ravslice power-down current with the clock running
-.include $ROOT/spice/slice.spice
 .include $ROOT/spice/ravslice.spice
 .include $ROOT/build/ctrl/ctrl.spice
 

@@ -1,5 +1,4 @@
 ravslice sampling window
-.include $ROOT/spice/slice.spice
 .include $ROOT/build/ctrl/ctrl.spice
 
 * supply, reference current and the top bias code

@@ -41,7 +41,6 @@ proc deck_head {title {withLogic 0}} {
         lappend lines ".include [file join $root build ctrl ctrl.spice]"
         lappend lines ".include [file join $root spice ravslice.spice]"
     }
-    lappend lines ".include [file join $root spice slice.spice]"
     lappend lines ".option method=gear"
     return $lines
 }
