@@ -8,6 +8,18 @@ set netlist [setting SIGNOFF_NETLIST]
 set header [setting SIGNOFF_HEADER]
 set tap 0.82
 
+# Find a leaf's schematic netlist in the build
+# This is a schematic bench of the slice's leaves, because the cell netlist holds the drawn,
+# extracted slice and no leaf subcircuits; the bias block still comes from the cell netlist.
+proc leaf_netlist {name} {
+    global root
+    set path [file join $root build sim $name.spice]
+    if {![file readable $path]} {
+        error "no schematic netlist $path: run make all"
+    }
+    return $path
+}
+
 # Read the preamplifier subcircuit
 proc subckt_text {path name} {
     set channel [open $path r]
@@ -87,7 +99,7 @@ proc variant {lines name extra} {
     return [linsert $lines end-1 {*}$extra]
 }
 
-set preamp [joined [subckt_text $netlist preamp]]
+set preamp [joined [subckt_text [leaf_netlist preamp] preamp]]
 
 # Devices whose saturation the report lists
 set devices {}
@@ -101,6 +113,9 @@ foreach line $preamp {
 proc loop_deck {path title copy cell amplify measures} {
     global header netlist tap
     set lines [list $title ".include $header" ".include $netlist"]
+    foreach leaf {follower latch} {
+        lappend lines ".include [leaf_netlist $leaf]"
+    }
     lappend lines {*}$copy
     if {$amplify} {
         lassign {0 {vdd} {vdd} 0 0 {vdd}} sht shtb smp smpb az azb

@@ -4,7 +4,6 @@ source [file join [pwd] scripts bench_common.tcl]
 
 set dir [setting SIGNOFF_DIR]
 set vdd [setting SIGNOFF_VDD]
-set netlist [setting SIGNOFF_NETLIST]
 set period 5.0
 set warmup 4
 set tap 4
@@ -40,6 +39,18 @@ proc subckt_lines {path name} {
         }
     }
     error "$path holds no complete subcircuit $name"
+}
+
+# Find a leaf's schematic netlist in the build
+# This is a schematic bench of the slice's leaves, because the cell netlist holds the drawn,
+# extracted slice and no leaf subcircuits.
+proc leaf_netlist {name} {
+    global root
+    set path [file join $root build sim $name.spice]
+    if {![file readable $path]} {
+        error "no schematic netlist $path: run make all"
+    }
+    return $path
 }
 
 # Copy one device of the preamplifier onto new nets
@@ -80,7 +91,11 @@ proc need {values name} {
     return [dict get $values $name]
 }
 
-set preamp [subckt_lines $netlist preamp]
+set preamp [subckt_lines [leaf_netlist preamp] preamp]
+
+# Rename the slice of the leaves so that it stands beside the extracted one
+set slice [subckt_lines [file join $root spice slice.spice] slice]
+lset slice 0 [regsub -nocase {^\.subckt\s+slice\s} [lindex $slice 0] ".subckt slice_leaves "]
 
 # Samples at the middle tap: references, 5 mV steps and a full-scale sample of each sign
 set samples {0.90 0.90 0.905 0.90 0.98 0.90 0.82 0.90 0.895}
@@ -95,6 +110,10 @@ set stop [expr {$firstEdge + ([llength $samples] + 0.2) * $period}]
 # Write the slice deck with its ladder, bias and clock buffer
 set deck [deck_head "ravslice preamplifier memory" 0]
 lappend deck ".include $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+foreach leaf {preamp follower latch phases} {
+    lappend deck ".include [leaf_netlist $leaf]"
+}
+lappend deck {*}$slice
 set deck [concat $deck [reference_sources]]
 lappend deck \
     "vin IN 0 pwl([join $points { }])" \
@@ -108,7 +127,7 @@ lappend deck \
     "xclkbuf CLKIN VSS VSS VDD VDD CCLK sky130_fd_sc_hd__buf_4" \
     "xladder VREFH VREFL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 VSS ladder" \
     "xbias VDD VSS IREF BIAS2 BIAS1 BIAS0 PD VBN VBP VBC bias" \
-    "xslice VDD VSS VIN TAP$tap CCLK PD VBN VBP VBC Q slice" \
+    "xslice VDD VSS VIN TAP$tap CCLK PD VBN VBP VBC Q slice_leaves" \
     "xload Q VSS VSS VDD VDD LOAD sky130_fd_sc_hd__inv_1"
 
 # Read the outputs and the latch inputs at every strobe
@@ -159,6 +178,8 @@ puts [format "follower_low_v = %.3f" $floor]
 puts [format "memory_high_mv = %.3f" $afterHigh]
 puts [format "memory_low_mv = %.3f" $afterLow]
 puts [format "memory_mv = %.3f" $memory]
+puts [format "swing_strobe_mv = %.1f" [expr {1000.0 * max(abs($out4), abs($out6))}]]
+
 # Switch groups: NMOS, PMOS, and the signal range that each one passes at this corner
 set level [format %.2f $cm1]
 set switches [list \
@@ -218,7 +239,52 @@ foreach {label nmos pmos low high} $switches {
     puts [format "charge_%s_fc = %.3f" $label [expr {$chargeN + $chargeP}]]
 }
 
+# Write the headroom deck: both gm1 gates at the lowest tap, in auto-zero
+set tailModel [lindex [regexp -all -inline {\S+} [device_copy $preamp XMT1 x D G S B]] 5]
+set tailDevice "@m.xpreamp.xmt1.m$tailModel"
+set deck [list "ravslice preamplifier tail headroom" ".include [setting SIGNOFF_HEADER]" \
+    ".include [setting SIGNOFF_NETLIST]" ".include [leaf_netlist preamp]" ".include [leaf_netlist follower]"]
+lappend deck "vdd VDD 0 {vdd}" "vsupply SUPPLY 0 {vdd}" "iref SUPPLY IREF 20u" "vpd PD 0 0" \
+    "vbias2 BIAS2 0 {vdd}" "vbias1 BIAS1 0 {vdd}" "vbias0 BIAS0 0 {vdd}" "vlow LOW 0 0.82"
+foreach {net value} {SMP 0 SMPB {vdd} SHT {vdd} SHTB 0 AZ {vdd} AZB 0 EQ 0 EQB {vdd}} {
+    lappend deck "v[string tolower $net] $net 0 $value"
+}
+lappend deck \
+    "xbias VDD 0 IREF BIAS2 BIAS1 BIAS0 PD VBN VBP VBC bias" \
+    "xpreamp VDD 0 LOW LOW OUTP OUTN SMP SMPB SHT SHTB AZ AZB EQ EQB VBN VBP VBC preamp" \
+    "xfollower VDD 0 OUTP OUTN LINP LINN VBN follower" \
+    ".control" "set num_threads=1" "op" \
+    "let tail_v = v(xpreamp.tail1)" {echo "tail_v = $&tail_v"} \
+    "let tail_margin = 1000 * (abs(${tailDevice}\[vds\]) - abs(${tailDevice}\[vdsat\]))" \
+    {echo "tail_margin = $&tail_margin"} ".endc" ".end"
+set path [file join $dir headroom.sp]
+set channel [open $path w]
+puts $channel [join $deck "\n"]
+close $channel
+set values [run_deck $path]
+set tailMargin [need $values tail_margin]
+puts [format "# gm1 tail at a 0.82 V tap: %.3f V, vds minus vdsat %.1f mV" [need $values tail_v] $tailMargin]
+puts [format "tail_margin_mv = %.1f" $tailMargin]
+
+# Judge memory and headroom at every corner, and the levels that the slow, cold corner sets
+set failures {}
 if {$memory > $memoryLimitMv} {
-    puts [format "FAIL memory %.3f mV is over %.1f mV" $memory $memoryLimitMv]
+    lappend failures [format "memory %.3f mV is over %.1f mV" $memory $memoryLimitMv]
+}
+if {$tailMargin < 40.0} {
+    lappend failures [format "gm1 tail vds minus vdsat %.1f mV is under 40 mV" $tailMargin]
+}
+if {[setting SIGNOFF_CORNER] eq "ss_cold"} {
+    if {$cm1 < 1.30 || $cm1 > 1.40} {
+        lappend failures [format "output common mode %.3f V is outside 1.30 to 1.40 V" $cm1]
+    }
+    if {$floor < 0.55} {
+        lappend failures [format "follower output %.3f V is under 0.55 V" $floor]
+    }
+}
+foreach failure $failures {
+    puts "FAIL $failure"
+}
+if {[llength $failures] > 0} {
     exit 1
 }

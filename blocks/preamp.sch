@@ -328,7 +328,9 @@ C {devices/lab_pin.sym} 660 690 0 1 {name=l62 lab=HP}
 C {devices/lab_pin.sym} 620 660 0 0 {name=l63 lab=AZB}
 C {devices/lab_pin.sym} 660 660 0 1 {name=l64 lab=VDD}
 T {passes the output level, 1.0 to 1.4 V
-over the corners} 700 560 0 0 0.2 0.2 {}
+over the corners; 8 kohm at ss_cold, and
+W 6 left the memory as it was and cost
+4 % of the gain} 700 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 660 0 0 {name=MA2
 W=1
 L=0.15
@@ -387,9 +389,9 @@ C {devices/lab_pin.sym} 1580 660 0 0 {name=l75 lab=AZ}
 C {devices/lab_pin.sym} 1620 660 0 1 {name=l76 lab=VSS}
 T {matches MA2} 1660 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=ME1
-W=6
+W=18
 L=0.15
-nf=2
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -404,7 +406,10 @@ C {devices/lab_pin.sym} 20 850 0 1 {name=l77 lab=OUTP}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l78 lab=OUTN}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l79 lab=EQB}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l80 lab=VDD}
-T {equalises the outputs after the strobe} 60 780 0 0 0.2 0.2 {}
+T {equalises the outputs after the strobe;
+W 18 leaves a 0.8 V swing 5 mV from a
+mid-scale cycle after 0.58 ns at ss_cold,
+where W 6 left 19 mV} 60 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 880 0 0 {name=ME2
 W=3
 L=0.15
@@ -423,7 +428,8 @@ C {devices/lab_pin.sym} 340 850 0 1 {name=l81 lab=OUTP}
 C {devices/lab_pin.sym} 340 910 0 1 {name=l82 lab=OUTN}
 C {devices/lab_pin.sym} 300 880 0 0 {name=l83 lab=EQ}
 C {devices/lab_pin.sym} 340 880 0 1 {name=l84 lab=VSS}
-T {NMOS half of the equaliser} 380 780 0 0 0.2 0.2 {}
+T {NMOS half of the equaliser, on only
+where the output level is low (ff_hot)} 380 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=MF1
 W=24
 L=0.15
@@ -571,8 +577,9 @@ C {devices/lab_pin.sym} 20 1790 0 1 {name=l116 lab=OUTN}
 C {devices/lab_pin.sym} -20 1760 0 0 {name=l117 lab=FN}
 C {devices/lab_pin.sym} 20 1760 0 1 {name=l118 lab=VDD}
 T {clamp, turns on once OUTP leads OUTN
-by its threshold less the leg's VGS;
-W 4 keeps the gain at ss_hot} 60 1660 0 0 0.2 0.2 {}
+by its threshold less the leg's VGS: 0.46 V
+at ss_hot, 0.78 V at ss_cold; W 4 keeps
+the gain at ss_hot} 60 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 1760 0 0 {name=MC2
 W=4
 L=0.15

@@ -74,15 +74,21 @@ sch::newRow
 sch::mim CHP 6 6 HP VSS "Coc, about 80 fF"
 sch::mim CHN 6 6 HN VSS "matches CHP"
 sch::mos pfet_01v8 MA1 2 0.15 1 HP AZB OUTP VDD "passes the output level, 1.0 to 1.4 V
-over the corners"
+over the corners; 8 kohm at ss_cold, and
+W 6 left the memory as it was and cost
+4 % of the gain"
 sch::mos nfet_01v8 MA2 1 0.15 1 OUTP AZ HP VSS "half width, offsets the charge of MA1"
 sch::mos pfet_01v8 MA3 2 0.15 1 HN AZB OUTN VDD "matches MA1"
 sch::mos nfet_01v8 MA4 1 0.15 1 OUTN AZ HN VSS "matches MA2"
 sch::newRow
 
 # Place the equalising switches
-sch::mos pfet_01v8 ME1 6 0.15 2 OUTN EQB OUTP VDD "equalises the outputs after the strobe"
-sch::mos nfet_01v8 ME2 3 0.15 1 OUTP EQ OUTN VSS "NMOS half of the equaliser"
+sch::mos pfet_01v8 ME1 18 0.15 6 OUTN EQB OUTP VDD "equalises the outputs after the strobe;
+W 18 leaves a 0.8 V swing 5 mV from a
+mid-scale cycle after 0.58 ns at ss_cold,
+where W 6 left 19 mV"
+sch::mos nfet_01v8 ME2 3 0.15 1 OUTP EQ OUTN VSS "NMOS half of the equaliser, on only
+where the output level is low (ff_hot)"
 sch::newRow
 
 # Place the common-mode sense legs
@@ -105,8 +111,9 @@ sch::newRow
 
 # Place the differential clamp
 sch::mos pfet_01v8 MC1 4 0.15 1 OUTN FN OUTP VDD "clamp, turns on once OUTP leads OUTN
-by its threshold less the leg's VGS;
-W 4 keeps the gain at ss_hot"
+by its threshold less the leg's VGS: 0.46 V
+at ss_hot, 0.78 V at ss_cold; W 4 keeps
+the gain at ss_hot"
 sch::mos pfet_01v8 MC2 4 0.15 1 OUTP FP OUTN VDD "matches MC1"
 sch::newRow
 
