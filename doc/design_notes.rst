@@ -146,3 +146,58 @@ port, and the phase drivers hold SMP, SHT and LAT low while it is high, so the i
 and tap switches are open and the latch rests in reset. The bias block's mirror PMOS
 are hvt too. The pd bench now draws 0.089 uA at ff_hot (``signoff sim`` of the pd bench
 at ff_hot on the schematic).
+
+Preamplifier memory after a full-scale sample at ss_cold
+--------------------------------------------------------
+
+At ss, -40 C and 1.7 V the ``preamp_memory`` bench measured 0.845 mV of input-referred
+memory after a 0.98 V sample, against 0.5 mV. The W 6 equaliser left a 0.8 V swing 19 mV
+from a mid-scale cycle after its 0.58 ns, and the auto-zero loop, whose pole is set by
+the output and hold capacitance over gm2, did not remove that in about 1 ns. A W 6
+auto-zero switch changed nothing (0.823 mV) and cost 4 % of the gain. The equaliser PMOS
+is now W 18, which gives 0.057 mV at ss_cold and 0.29 mV or less at tt, ss_hot and
+ff_hot (``signoff sim`` of ``preamp_memory`` at each corner, schematic).
+
+Differential clamp short of 0.25 V
+----------------------------------
+
+The clamp of pfet_01v8 W 4, gated by the opposite sense leg, limits the swing at the
+strobe to 0.46 V at ss_hot and 0.78 V at ss_cold, not to the 0.25 V that the architecture
+asks for. Without it the memory is 1.5 mV at ss_cold and 4.4 mV at ss_hot. A clamp that
+carries the full-scale current of about 40 uA at 0.25 V already passes microamps at
+0.1 V, against gm1's 4.75 uA at 5 mV of input. lvt clamps of W 8 L 1, and of W 16 L 0.5
+with an ideal 0.15 V gate shift, cut the gain at ss_hot from 12.0 to 6.7 or 6.8. The
+clamp stays at W 4, and the equaliser brings the outputs back to the offset. The 0.25 V
+clamp is still open.
+
+gm1 gate floats after the sample at ss_cold
+-------------------------------------------
+
+At ss_cold gm1's gate floats for about 0.4 ns between the input switch opening and the
+tap switch closing. Closing the tap switch then kicks it to 147 mV above the tap after a
+0.98 V sample, so gm1 is still fully steered when equalisation starts. A wider gm1 (W 28)
+gives the tail 52 mV of margin but slows that recovery, and the memory at ss_cold rose
+to 0.74 mV, so gm1 stays at W 20 with the tail 40.5 mV above saturation at the 0.82 V
+tap. The input and tap switches also inject unequal charge (NMOS 2.97 fC, PMOS 7.16 fC at
+ss_cold). The systematic output offset at VIN equal to the tap is -33 mV at ss_cold,
++59 mV at tt and +74 mV at ss_hot (about 6 mV input-referred at ss_hot).
+
+Loop and memory benches found no preamplifier
+---------------------------------------------
+
+Once the slice was listed as a drawn, extracted cell, the cell netlist held only the
+flat extracted slice, so the ``loops`` and ``preamp_memory`` benches found no
+preamplifier subcircuit. Both benches now read the leaf netlists from the build. They
+are schematic benches of the leaves and stop if a netlist is missing.
+
+Phase timing collapsed in the drawn slice
+-----------------------------------------
+
+The first extraction of the drawn slice put 24 to 47 fF of wire on the phase
+generator's internal clock nets and 75 to 82 fF on each switch line, against the
+schematic's 15 fF on the switch lines and none inside. The hvt gate PMOS could not drive
+that. With an ideal CCLK at tt, the input switch closed 2.62 ns after the CCLK rise and
+the strobe came 0.68 ns after the CCLK fall, so gm1 integrated for about 0.5 ns instead
+of 2.0 ns. The ``window`` bench on the extracted macro at tt gave the same picture
+(0.48 ns from the input switch to the strobe), and the trim of the ``conv`` bench failed
+at every code.
