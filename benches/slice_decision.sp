@@ -53,11 +53,15 @@ xcapture7 CLKIN Q7 VDD 0 0 VDD VDD HELD7 sky130_fd_sc_hd__dfrtn_1
 
 .control
 set num_threads=1
-save v(Q) v(VDD)
-tran 20p 54n
+save v(Q) v(HELD) v(VDD)
 
-* read each decision a quarter period into the next amplify phase; a Q
-* between the thresholds, or no value at all, counts as wrong
+* a 100 ps step caps the internal step at 100 ps and leaves the latch and phase
+* edges to the step control; the decisions at tt and ss_hot matched a 20 ps step
+tran 100p 58n
+
+* read each decision a quarter period into the next amplify phase, and as the
+* control captured it at the end of that phase; a level between the
+* thresholds, or no value at all, counts as wrong
 compose wanted values 1 0 0 1 1 0 0 1
 meas tran supply find v(VDD) at=1n
 let n = 0
@@ -66,6 +70,9 @@ while n < 8
   let at = 18.25e-9 + n * 5e-9
   let q_volts = -1
   meas tran q_volts find v(Q) at=$&at
+  let at = 22e-9 + n * 5e-9
+  let held_volts = -1
+  meas tran held_volts find v(HELD) at=$&at
   let decided = -1
   if q_volts > 0.8 * supply
     let decided = 1
@@ -75,10 +82,24 @@ while n < 8
       let decided = 0
     end
   end
+  let captured = -1
+  if held_volts > 0.8 * supply
+    let captured = 1
+  end
+  if held_volts < 0.2 * supply
+    if held_volts > -0.5
+      let captured = 0
+    end
+  end
   if decided = wanted[n]
-    echo "sample $&n: Q $&q_volts V, right"
+    if captured = wanted[n]
+      echo "sample $&n: Q $&q_volts V, captured $&held_volts V, right"
+    else
+      echo "sample $&n: Q $&q_volts V, captured $&held_volts V, captured wrong"
+      let errors = errors + 1
+    end
   else
-    echo "sample $&n: Q $&q_volts V, wrong or late"
+    echo "sample $&n: Q $&q_volts V, captured $&held_volts V, wrong or late"
     let errors = errors + 1
   end
   let n = n + 1
