@@ -23,23 +23,13 @@ proc offset_runner {trials} {
     return [list [run_staircase $session $values $watch $period $warmup]]
 }
 
-# Search at code 1, and at code 7 at the typical corner only to save time
-set codes [expr {[setting SIGNOFF_CORNER] eq "tt" ? {1 7} : {1}}]
-set crossings 0
-foreach code $codes {
-    set_code $session $code
-    set reference [ideal_tap $tap]
-    lassign [::search::thresholds offset_runner [list [list [expr {$reference - $span}] [expr {$reference + $span}]]] $points $rounds] levels crossed
-    set tapVolts [measure_at $session "v(TAP$tap)" [format %.4gn [expr {2.0 + $warmup * $period}]]]
-    set offset($code) [expr {1000.0 * ([lindex $levels 0] - $tapVolts)}]
-    incr crossings $crossed
-}
+# Search at code 1, the lowest code that the trim can return
+set_code $session 1
+set reference [ideal_tap $tap]
+lassign [::search::thresholds offset_runner [list [list [expr {$reference - $span}] [expr {$reference + $span}]]] $points $rounds] levels crossings
+set tapVolts [measure_at $session "v(TAP$tap)" [format %.4gn [expr {2.0 + $warmup * $period}]]]
+set offset [expr {1000.0 * ([lindex $levels 0] - $tapVolts)}]
 ::spice::stop $session
 
-if {[info exists offset(7)]} {
-    puts [format "vos_code7_mv = %.3f" $offset(7)]
-} else {
-    puts "# code 7 is searched at tt only"
-}
 puts [format "nonmonotone = %d" $crossings]
-puts [format "vos_mv = %.3f" $offset(1)]
+puts [format "vos_mv = %.3f" $offset]

@@ -2,107 +2,159 @@
 
 source [file join [file dirname [info script]] schematic.tcl]
 
-# Set the delay-stage channel lengths
-array set length {
-    skew 0.55 strobe 0.3 settle 0.8 width 0.45 open 0.65
-}
-
 sch::reset
 sch::text -300 -820 0.5 "Slice phase generator"
 sch::text -300 -760 0.25 "Written by scripts/schematics/phases.tcl. Change the script and rerun it.
 SMP and SHT come from a NAND pair fed back from the complementary outputs, so each
-switch pair is off before the other turns on. The switch clock rises late so that AZ opens
-ahead of SHT, and LAT falls late so that ST closes first. LAT leads LATB by one gate, so the
-latch output tail is on before its input stage starts. EQ and AZ are timed from LAT by
-long-channel inverters. ST shares the gate that ends AZ, so it falls one gate after CCLK rises.
-PD holds SMP, SHT and LAT low, so in power-down neither VIN nor the tap reaches gm1 and the
-latch rests in reset with no PMOS drain pulled low. Gate PMOS are hvt for the same reason."
+switch pair is off before the other turns on. The switch clock comes from CCLK through a
+short skew pair, apart from the AZ and strobe clock, so AZ opens ahead of SHT and the
+input switch closes eight gates after the CCLK rise. LAT falls late so that ST closes first.
+LAT leads LATB by one gate, so the latch output tail is on before its input stage starts.
+EQ and AZ are timed by a chain of short inverters from STROBEHOLDB, which rises with LAT
+but falls three gates after the CCLK rise, so the chain is back at rest early in the next
+high phase. ST shares the gate that ends AZ, so it falls two gates after the CCLK
+rise. PD holds SMP, SHT and LAT low, so in power-down neither VIN nor the tap reaches gm1
+and the latch rests in reset with no PMOS drain pulled low. Gate PMOS are hvt for the same
+reason. Every net carries its wire from the extracted slice; the switch lines run the
+height of the slice, so their drivers are wide."
 sch::pins {
     {iopin VDD} {iopin VSS} {ipin CCLK} {ipin PD} {opin SMP} {opin SMPB} {opin SHT} {opin SHTB}
     {opin AZ} {opin AZB} {opin EQ} {opin EQB} {opin LAT} {opin LATB} {opin ST} {opin STB}
 }
 
+# Place one gate transistor, in fingers of 4 um at most
+# Widths stay off W 6 and W 7 in two fingers: the kit's bins for those fail their
+# parameter check at ff, 85 C, and the schematic would not simulate there.
+proc fet {kind name w l drain gate source note} {
+    if {$kind eq "n"} {
+        set model nfet_01v8
+        set bulk VSS
+    } else {
+        set model $sch::gatePmos
+        set bulk VDD
+    }
+    set nf [expr {max(1, int(ceil($w / 4.0 - 1e-6)))}]
+    sch::mos $model $name $w $l $nf $drain $gate $source $bulk $note
+}
+
+proc inv {name in out wn wp note} {
+    fet n M${name}n $wn 0.15 $out $in VSS $note
+    fet p M${name}p $wp 0.15 $out $in VDD "pairs with M${name}n"
+}
+
 # Invert the power-down input
-sch::inv 0 PD PDB 0.42 0.84 0.15 "static in operation"
+inv 0 PD PDB 0.42 0.84 "static in operation"
 sch::newRow
 
-# Buffer the clock
-sch::inv 1 CCLK CKN 0.84 2.35 0.15 "small load on the
-shared CCLK line"
-sch::inv 2 CKN CKP 0.84 2.35 0.15 "drives four gates"
+# Buffer the clock for AZ, ST and the strobe
+inv 1 CCLK CKN 1.5 5.0 "PMOS sets the strobe edge; small,
+since one clkbuf_4 drives seven slices"
+inv 2 CKN CKP 3.0 2.0 "drives the strobe gate"
 sch::newRow
 
-# Hold back the rising edge of the switch clock
-sch::inv 3 CKP SKEWB 0.42 1.18 $length(skew) "long channel sets
-the AZ to SHT gap"
-sch::inv 4 SKEWB SKEWED 0.42 1.18 0.15 "restores the edge"
-sch::nand2 5 CKP SKEWED CKDN 0.84 1.18 "falls late, rises at once"
+# Clock the switches from CCLK, rising late and falling at once
+inv 3 CCLK SKEWB 0.5 1.18 "weak NMOS keeps SHT behind the
+AZ PMOS on a slow CCLK edge"
+inv 4 SKEWB SKEWED 0.84 5.0 "PMOS sets the skew"
+fet n M5na 4.0 0.15 CKDN SKEWED STACK5 "late input next to the output"
+fet n M5nb 4.0 0.15 STACK5 CCLK VSS "series pair of M5na"
+fet p M5pa 1.0 0.15 CKDN SKEWED VDD "pull-up of M5na, not timed"
+fet p M5pb 1.5 0.15 CKDN CCLK VDD "opens the input switch after the strobe;
+small for the CCLK load"
 sch::newRow
-sch::inv 6 CKDN CKD 0.84 2.35 0.15 "true switch clock"
+inv 6 CKDN CKD 3.0 4.0 "true switch clock, ahead of SHTB"
 sch::newRow
 
 # Generate non-overlapping SMP and SHT
-sch::nand3 7 CKD SHTB PDB SMPX 1.26 1.18 "drives the SMP buffer,
-three in series"
-sch::inv 8 SMPX SMP 1.0 2.8 0.15 "drives the preamplifier
-switches, about 15 fF"
+fet n M7na 5.0 0.15 SMPX CKD STACK7 "three in series pull SMPX down"
+fet n M7nb 5.0 0.15 STACK7 SHTB STACKC7 "series pair of M7na"
+fet n M7nc 5.0 0.15 STACKC7 PDB VSS "bottom of the stack"
+fet p M7pa 4.0 0.15 SMPX CKD VDD "pull-up of M7na"
+fet p M7pb 3.0 0.15 SMPX SHTB VDD "pull-up of M7nb"
+fet p M7pc 1.0 0.15 SMPX PDB VDD "pull-up of M7nc, power-down only"
+inv 8 SMPX SMP 4.0 24.0 "PMOS closes the input switch
+through the long SMP line"
 sch::newRow
-sch::inv 9 SMP SMPB 1.0 2.8 0.15 "complement for the switch PMOS"
-sch::nand3 10 CKDN SMPB PDB SHTX 1.26 1.18 "matches M7"
-sch::inv 11 SHTX SHT 1.0 2.8 0.15 "matches M8"
+inv 9 SMP SMPB 4.0 24.0 "PMOS starts the input-to-tap gap"
+fet n M10na 8.0 0.15 SHTX CKDN STACK10 "three in series pull SHTX down"
+fet n M10nb 8.0 0.15 STACK10 SMPB STACKC10 "series pair of M10na"
+fet n M10nc 8.0 0.15 STACKC10 PDB VSS "bottom of the stack"
+fet p M10pa 10.0 0.15 SHTX CKDN VDD "opens the tap switch, drives M11"
+fet p M10pb 3.0 0.15 SHTX SMPB VDD "pull-up of M10nb"
+fet p M10pc 1.0 0.15 SHTX PDB VDD "pull-up of M10nc, power-down only"
+inv 11 SHTX SHT 5.0 24.0 "PMOS ends the input-to-tap gap"
 sch::newRow
-sch::inv 12 SHT SHTB 1.0 2.8 0.15 "matches M9"
+inv 12 SHT SHTB 3.0 24.0 "PMOS sets the tap-to-input gap"
 sch::newRow
 
 # Hold back the falling edge of the strobe
-sch::inv 13 CKP STROBEHOLDB 0.42 1.18 $length(strobe) "long channel holds LAT
-until ST has fallen"
-sch::inv 14 STROBEHOLDB STROBEHOLD 0.42 1.18 0.15 "restores the edge"
-sch::a21oi 15 CKP STROBEHOLD PD LAT 3.0 6.0 "drives the latch output tail,
-PMOS doubled for the series pair"
+inv 13 CKP STROBEHOLDB 0.84 3.0 "holds LAT until ST has fallen;
+PMOS starts the EQ wait with LAT"
+inv 14 STROBEHOLDB STROBEHOLD 0.42 2.0 "restores the edge"
+fet n M15na 4.0 0.15 LAT CKP STACK15 "resets the latch"
+fet n M15nb 4.0 0.15 STACK15 STROBEHOLD VSS "series pair of M15na"
+fet n M15nc 3.0 0.15 LAT PD VSS "holds LAT low in power-down"
+fet p M15pa 20.0 0.15 PULLUP15 CKP VDD "strobes through two in series"
+fet p M15pb 2.0 0.15 PULLUP15 STROBEHOLD VDD "only holds LAT until STROBEHOLD
+rises, so it is narrow"
+fet p M15pc 20.0 0.15 LAT PD PULLUP15 "series with M15pa and M15pb"
 sch::newRow
-sch::inv 16 LAT LATB 4.0 11.2 0.15 "drives the 16 um latch input
+inv 16 LAT LATB 4.0 4.0 "drives the 22 um latch input
 tail and the reset devices"
 sch::newRow
 
 # Delay from the strobe to equalise and auto-zero
-sch::inv 17 LAT DECIDEDB 0.42 1.18 $length(settle) "waits for the latch decision"
-sch::inv 18 DECIDEDB DECIDED 0.42 1.18 0.15 "restores the edge"
-sch::inv 19 DECIDED EQUALB 0.42 1.18 $length(width) "first half of the EQ width"
+# Start the chain from STROBEHOLDB, not LAT: AZX closes auto-zero as soon as CKN rises if
+# OPENED is still high from the last cycle, and at ss_cold the control's CCLK high phase is
+# only 2.2 ns, too short for a reset that waits for LAT to fall.
+fet n M17n 2.5 0.15 DECIDEDB STROBEHOLDB VSS "with M23 waits for the latch decision"
+fet p M17p 2.0 0.15 DECIDEDB STROBEHOLDB VDD "resets at once"
+inv 18 DECIDEDB DECIDED 1.0 2.0 "starts the EQ width"
+fet n M19n 1.5 0.15 EQUALB DECIDED VSS "first half of the EQ width"
+fet p M19p 2.0 0.15 EQUALB DECIDED VDD "resets at once"
 sch::newRow
-sch::inv 20 EQUALB EQUALED 0.42 1.18 $length(width) "second half of the EQ width"
-sch::inv 21 EQUALED OPENB 0.42 1.18 $length(open) "EQ to AZ non-overlap"
-sch::inv 22 OPENB OPENED 0.42 1.18 0.15 "restores the edge"
+fet n M20n 1.5 0.15 EQUALED EQUALB VSS "resets at once"
+fet p M20p 2.5 0.15 EQUALED EQUALB VDD "second half of the EQ width"
+fet n M21n 0.42 0.15 OPENB EQUALED VSS "EQ to AZ non-overlap"
+fet p M21p 2.0 0.15 OPENB EQUALED VDD "resets at once"
+inv 22 OPENB OPENED 1.0 3.0 "restores the edge into M26"
 sch::newRow
 
 # Form the equalise pulse
-sch::nor2 23 DECIDEDB EQUALED EQX 0.84 2.35 "high between the two delays"
-sch::inv 24 EQX EQB 1.0 2.8 0.15 "drives the equalising
-switches, about 15 fF"
+fet n M23na 0.84 0.15 EQX DECIDEDB VSS "high between the two delays"
+fet n M23nb 0.84 0.15 EQX EQUALED VSS "pull-down of M23pb"
+fet p M23pa 8.0 0.15 STACK23 DECIDEDB VDD "series pair of M23pb, drives M24"
+fet p M23pb 8.0 0.15 EQX EQUALED STACK23 "pull-up of M23nb"
+inv 24 EQX EQB 4.0 12.0 "PMOS opens the W 18 equalising PMOS"
 sch::newRow
-sch::inv 25 EQB EQ 1.0 2.8 0.15 "matches M24"
+inv 25 EQB EQ 3.0 10.0 "drives the equalising NMOS"
 sch::newRow
 
 # End auto-zero and the storage latch window at the rising edge
-sch::nand2 26 OPENED CKN AZX 2.0 2.8 "drives the AZ and ST buffers"
-sch::inv 27 AZX AZ 1.0 2.8 0.15 "drives the auto-zero
-switches, about 15 fF"
+fet n M26na 3.0 0.15 AZX OPENED STACK26 "drives the AZ and ST buffers"
+fet n M26nb 3.0 0.15 STACK26 CKN VSS "series pair of M26na"
+fet p M26pa 2.0 0.15 AZX OPENED VDD "pull-up of M26na"
+fet p M26pb 8.0 0.15 AZX CKN VDD "opens auto-zero at the CCLK rise,
+ahead of SHT"
+inv 27 AZX AZ 5.0 12.0 "drives the auto-zero NMOS; PMOS
+sets the EQ to AZ gap"
 sch::newRow
-sch::inv 28 AZ AZB 1.0 2.8 0.15 "matches M27"
-sch::inv 29 AZX ST 0.84 2.35 0.15 "storage latch enable"
-sch::inv 30 ST STB 0.84 2.35 0.15 "complement enable"
+inv 28 AZ AZB 2.0 16.0 "PMOS opens the auto-zero PMOS
+ahead of SHT"
+inv 29 AZX ST 0.84 2.35 "storage latch enable"
+inv 30 ST STB 0.84 2.35 "complement enable"
 sch::newRow
 
-# Load the phase lines
+# Load each net with its wire from the extracted slice
 set index 0
-foreach net {SMP SMPB SHT SHTB AZ AZB EQ EQB} {
+foreach {net value} {
+    SMP 78 SMPB 68 SHT 65 SHTB 64 AZ 70 AZB 55 EQ 58 EQB 75 LAT 45 LATB 30 ST 41 STB 32
+    CKN 32 CKP 22 CKDN 24 CKD 17 PDB 24 SKEWB 12 SKEWED 13 SMPX 17 SHTX 25 STROBEHOLDB 23
+    STROBEHOLD 11 PULLUP15 24 DECIDEDB 18 DECIDED 12 EQUALB 12 EQUALED 17 OPENB 11
+    OPENED 13 EQX 15 AZX 23
+} {
     incr index
-    sch::load Cw$index 15f $net "preamplifier switch gates
-and wire, estimated"
-}
-foreach net {LAT LATB ST STB} {
-    incr index
-    sch::load Cw$index 3f $net "wire to the latch, estimated"
+    sch::load Cw$index ${value}f $net "wire, extracted"
 }
 
 sch::write [lindex $argv 0]
