@@ -120,7 +120,7 @@ module ctrl #(
 endmodule
 
 // Fixed cells
-// Synthesis swaps these for kit cells (and2b_1, clkbuf_4 and buf_2), so a plain assignment is
+// Synthesis swaps these for kit cells (and2b_1, clkbuf_16 and buf_2), so a plain assignment is
 // their whole behaviour. The port names are the kit cells' own.
 module ctrl_clock_entry (
     input  logic A_N,

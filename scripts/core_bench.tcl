@@ -47,7 +47,7 @@ proc core_deck {title slices sampleCount period warmup code} {
         "vbias0 BIAS0 0 {code0*vdd}" \
         "vclk CLKS 0 pulse(0 {vdd} 1.95n 100p 100p [format %.4gn [expr {0.5 * $period - 0.1}]] [format %.4gn $period])" \
         "rclk CLKS CLKIN 50" \
-        "xclkbuf CLKIN VSS VSS VDD VDD CCLK sky130_fd_sc_hd__buf_4" \
+        "xclkbuf CLKIN VSS VSS VDD VDD CCLK sky130_fd_sc_hd__clkbuf_16" \
         "xladder VREFH VREFL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 VSS ladder" \
         "xbias VDD VSS IREF BIAS2 BIAS1 BIAS0 PD VBN VBP VBC bias"
     foreach k $slices {

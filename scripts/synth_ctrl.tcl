@@ -24,7 +24,7 @@ puts "synth_ctrl: reading $liberty"
 read_liberty -lib $liberty
 set fixed_cells {
     ctrl_clock_entry   sky130_fd_sc_hd__and2b_1
-    ctrl_clock_buffer  sky130_fd_sc_hd__clkbuf_4
+    ctrl_clock_buffer  sky130_fd_sc_hd__clkbuf_16
     ctrl_output_buffer sky130_fd_sc_hd__buf_2
 }
 set blackboxes {}

@@ -48,7 +48,7 @@ sch::newRow
 
 # Buffer the clock for AZ, ST and the strobe
 inv 1 CCLK CKN 1.5 5.0 "PMOS sets the strobe edge; small,
-since one clkbuf_4 drives seven slices"
+since one clkbuf_16 drives seven slices"
 inv 2 CKN CKP 3.0 2.0 "drives the strobe gate"
 sch::newRow
 
