@@ -201,3 +201,57 @@ the strobe came 0.68 ns after the CCLK fall, so gm1 integrated for about 0.5 ns 
 of 2.0 ns. The ``window`` bench on the extracted macro at tt gave the same picture
 (0.48 ns from the input switch to the strobe), and the trim of the ``conv`` bench failed
 at every code.
+
+The fix sizes the phase generator for its extracted wire. Every phases net now carries
+its extracted load as a wire capacitor that the LVS netlist drops, up to 78 fF on SMP.
+The switch drivers are W 24 hvt PMOS in fingers of 4 um or less. The switch clock comes
+from CCLK through a short skew pair instead of waiting for CKP and a long-channel skew,
+and AZ, from CKN, still opens first. The switch drivers were also moved next to the latch
+in the floorplan, which cut the switch line loads by about 30 %. With an ideal CCLK at tt
+the input switch closes 0.68 ns after the rise and the strobe comes 0.29 ns after the
+fall (2.11 ns to integrate), against 0.68, 0.30 and 2.12 ns on the schematic (one-slice
+decks, not kept in the project). The 0.4 ns input-switch delay that was aimed for is not
+met, because the path is still eight gates with about 65 fF on each switch line.
+
+Auto-zero closed at the strobe at ss_cold
+-----------------------------------------
+
+The gate that ends auto-zero closes it as soon as CKN rises if the end of the delay
+chain is still high from the last cycle. At ss_cold, with the control's CCLK high for
+only 2.22 ns, the EQ and AZ chain, reset from LAT's late fall, was still high, and auto-zero
+closed 34 ps after the strobe (``window`` bench at ss_cold, extracted). The chain now
+starts from STROBEHOLDB, which rises with LAT but falls three gates after the CCLK rise,
+and its reset devices are stronger.
+
+CCLK buffer too weak for seven slices
+-------------------------------------
+
+One clkbuf_4 drove about 7 x 23 fF of CCLK wire plus the slices' input gates. CCLK rose
+0.92 ns after CLK at tt and 1.31 ns at ss_cold with about 1 ns of slew, and at ss_cold
+its high phase shrank to 2.22 ns, which cost about 0.4 ns of the amplify phase. The
+control now drives CCLK from a clkbuf_16, and the analog-core benches use the same cell.
+
+Kit bins that fail at ff, 85 C
+------------------------------
+
+nfet_01v8 and pfet_01v8_hvt at W 6 in two or three fingers, and pfet_01v8 at W 7 in two,
+fail the BSIM parameter check at ff and 85 C ("u0 not positive"). The preamplifier's
+cascodes and the latch's output tail (W 6 in two fingers) therefore stop a schematic run
+of the whole slice at ff_hot. The extracted slice, whose devices are single 3 um
+fingers, is not affected. The phase generator avoids these widths.
+
+Riser shields slowed the phase lines
+------------------------------------
+
+VSS wires between the long switch risers of the drawn slice cut their mutual coupling
+from 10 to 25 fF to under 6 fF, but they added 15 to 25 fF to VSS on each line, and the
+phase chain stayed as slow. They were taken out again.
+
+Hold capacitor neighbours differ
+--------------------------------
+
+The two hold capacitors sit side by side, but their outer neighbours differ: the slice
+edge on one side and the riser field on the other. The extraction gives HP and HN 2.0
+and 1.0 fF to CMX and 0.7 and 1.7 fF to VDD. Placing the CMFB capacitors in the same row
+made the slice 15 % wider without reducing the asymmetry, so it was reverted. This is
+still open.
