@@ -22,7 +22,7 @@ xladder VREFH VREFL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 0 ladder
 * clock through the control's own CCLK buffer
 vclk CLKS 0 pulse(0 {vdd} 1.95n 100p 100p 2.4n 5n)
 rclk CLKS CLKIN 50
-xclkbuf CLKIN 0 0 VDD VDD CCLK sky130_fd_sc_hd__clkbuf_4
+xclkbuf CLKIN 0 0 VDD VDD CCLK sky130_fd_sc_hd__clkbuf_16
 
 * input: two idle cycles at the tap, then 0.98, 0.895, 0.82 and 0.905 V twice,
 * each crossing its midpoint 1 ns after the CCLK fall
