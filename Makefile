@@ -104,6 +104,12 @@ layout: build/layout/slice.gds
 build/lvs/slice.spice: $(SLICE_LEAVES:%=build/lvs/%.spice) spice/slice.spice
 	cat $^ > $@
 
+# The slice's simulation netlist keeps the leaves' wire loads
+build/sim/slice.spice: $(SLICE_LEAVES:%=build/sim/%.spice) spice/slice.spice
+	cat $^ > $@
+
+netlists: build/sim/slice.spice build/lvs/slice.spice
+
 build/layout/slice.gds: layout/slice.tcl build/lvs/slice.spice
 	@mkdir -p $(@D)
 	rm -f $@
