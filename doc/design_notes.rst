@@ -255,3 +255,34 @@ edge on one side and the riser field on the other. The extraction gives HP and H
 and 1.0 fF to CMX and 0.7 and 1.7 fF to VDD. Placing the CMFB capacitors in the same row
 made the slice 15 % wider without reducing the asymmetry, so it was reverted. This is
 still open.
+
+Extracted slice misses rows that the schematic meets
+----------------------------------------------------
+
+With the extracted slice in all seven positions, one ``signoff run`` of the macro
+configuration at the four corners gave an offset sigma of about 4.5 mV at tt over 34
+seeds (the same bench gives 0.65 mV over 8 seeds on the schematic), seven wrong
+decisions of the other slices in the ``overdrive`` pattern at tt (slices whose level
+lay more than 15 mV from their tap), a level 7.31 mV from its tap at ss_hot, and level
+searches at tt and ss_cold that found a threshold outside its 12 mV bracket. The
+extraction shows the cause. OUTP and OUTN run side by side up the slice and couple
+33 fF to each other, so each output carries 73 to 83 fF against the 5 fF that the
+schematic estimates, and the two outputs see different neighbours (OUTP 11.4 fF to VBN,
+OUTN 4.9 fF to CMX). The preamplifier integrates onto these nodes, so the extra and
+unequal capacitance lowers its gain at the strobe and adds a systematic offset.
+
+The extracted slice also made the whole-macro runs about three times slower: ``conv``
+ran past its 30 minute limit at every corner after a 6 minute trim, and ``power`` ran
+for more than 16 CPU minutes at tt. The macro benches therefore simulate the slice from
+its leaves' netlists again, while the drawn slice is signed off in its own
+configuration. Putting the extraction back needs the output pair routed apart and a
+cheaper ``conv`` run.
+
+Trim passes codes that fail in the whole core
+---------------------------------------------
+
+The trim runs the overdrive pattern one tap at a time, with one slice in each deck. On
+the extracted slice at tt it passed every code and returned code 1, and the
+``overdrive`` bench then found seven wrong decisions at that code with all seven slices
+on the same VIN. The trim does not see the other slices' kickback on VIN through its
+200 ohm source, nor the shared bias lines under seven slices. This is still open.
