@@ -327,6 +327,13 @@ proc finger_params {name} {
     return [dict create w [grid $w] l $l]
 }
 
+# Swap drain and source on every other finger of a switch between the two
+# preamplifier outputs, so that neighbouring fingers face each other with
+# the same output
+proc is_output_switch {nets} {
+    return [expr {[lsort [list [lindex $nets 0] [lindex $nets 2]]] eq {OUTN OUTP}}]
+}
+
 # Place one row at y = 0 and collect its pins
 proc place_row {items} {
     global devices edge_margin tap_spacing
@@ -343,6 +350,8 @@ proc place_row {items} {
         set items [concat tap $items tap]
     }
     set last_tap $x
+    set previous_name ""
+    set flipped 0
     foreach item $items {
         if {$item eq "tap" || ($polarity in {n p} && $x - $last_tap > $tap_spacing)} {
             set x [expr {$x + 0.5}]
@@ -367,12 +376,22 @@ proc place_row {items} {
         set origin_x [grid [expr {$x - [lindex $box 0]}]]
         set origin_y [grid [expr {-[lindex $box 1]}]]
         lappend cells [list $cell $origin_x $origin_y $box]
+        set nets [dict get $device nets]
+        if {[is_output_switch $nets] && $name eq $previous_name} {
+            set flipped [expr {!$flipped}]
+        } else {
+            set flipped 0
+        }
+        set previous_name $name
+        if {$flipped} {
+            set nets [lreplace $nets 0 2 [lindex $nets 2] [lindex $nets 1] [lindex $nets 0]]
+        }
         foreach pin $finger_pins {
             lassign $pin terminal layer px py side
             if {$dummy} {
                 set net $bulk
             } else {
-                set net [lindex [dict get $device nets] $terminal]
+                set net [lindex $nets $terminal]
             }
             lappend pins [list $net $layer [expr {$origin_x + $px}] [expr {$origin_y + $py}] $side]
         }
@@ -432,9 +451,46 @@ proc side_nets {pins side} {
     return [lsort $nets]
 }
 
+# Put the preamplifier outputs at the two ends of each channel they share,
+# an empty track from their neighbours, and the hold nodes inside them with
+# the other nets between, swapping ends from channel to channel. Side by
+# side the outputs coupled about 30 fF, which the differential signal sees
+# twice and which lowers the preamplifier's gain at the strobe.
+set outputs {OUTN OUTP}
+set holds {xpreamp/HN xpreamp/HP}
+
+proc split_pair {nets pair flip} {
+    foreach net $pair {
+        if {[lsearch -exact $nets $net] < 0} {return [list $nets {} {}]}
+    }
+    set middle {}
+    foreach net $nets {
+        if {[lsearch -exact $pair $net] < 0} {lappend middle $net}
+    }
+    lassign $pair first last
+    if {$flip} {lassign [list $last $first] first last}
+    return [list $middle $first $last]
+}
+
+proc order_channel {nets flip} {
+    global outputs holds
+    lassign [split_pair $nets $holds $flip] middle first last
+    if {$first ne ""} {
+        if {[llength $middle] == 0} {set middle {""}}
+        set middle [list $first {*}$middle $last]
+    }
+    lassign [split_pair $middle $outputs $flip] inner first last
+    if {$first ne ""} {
+        if {[llength $inner] == 0} {set inner {""}}
+        set middle [list $first "" {*}$inner "" $last]
+    }
+    return $middle
+}
+
 set y 0
 set tracks {}
 set row_index 0
+set output_channels 0
 foreach row $rows {
     foreach side {down up} {
         if {$side eq "up"} {
@@ -444,8 +500,12 @@ foreach row $rows {
         }
         set y [expr {$y + $channel_margin}]
         set nets [side_nets [dict get $row pins] $side]
-        foreach net $nets {
-            lappend tracks [dict create net $net row $row_index side $side y [grid $y]]
+        set ordered [order_channel $nets [expr {$output_channels % 2}]]
+        if {[lsearch -exact $nets OUTP] >= 0} {incr output_channels}
+        foreach net $ordered {
+            if {$net ne ""} {
+                lappend tracks [dict create net $net row $row_index side $side y [grid $y]]
+            }
             set y [expr {$y + $track_pitch}]
         }
         if {[llength $nets] > 0} {
@@ -490,7 +550,7 @@ proc column_x {column} {
 # side over the slice's height couple about 40 fF, which slows the
 # complementary switch drives
 proc column_free {column low high} {
-    global columns blocked long_riser
+    global columns blocked long_riser guarded_columns
     set cx [column_x $column]
     if {[dict exists $columns $column]} {
         foreach span [dict get $columns $column] {
@@ -504,6 +564,11 @@ proc column_free {column low high} {
             set long [expr {min($high - $low, $span_high - $span_low) > $long_riser}]
             if {$long && $low < $span_high && $high > $span_low} {return 0}
         }
+    }
+    dict for {guarded span} $guarded_columns {
+        lassign $span span_low span_high clearance
+        if {abs($guarded - $column) > $clearance} continue
+        if {$low < $span_high + 0.6 && $high > $span_low - 0.6} {return 0}
     }
     foreach box $blocked {
         lassign $box bx1 by1 bx2 by2
@@ -530,13 +595,24 @@ dict for {net span} $spans {
     dict set spans $net [list $low $high $count]
 }
 
-# Place the short risers first, next to their own pins, and leave the long
-# ones the columns that stay free over the whole height
+# Place the risers of the outputs and the hold nodes first, each with
+# empty columns on both sides over its span, then the short risers next to
+# their own pins, and leave the long ones the columns that stay free over
+# the whole height
+set guarded_columns [dict create]
+set clearances [dict create OUTN 3 OUTP 3 xpreamp/HN 1 xpreamp/HP 1]
 set order {}
 dict for {net span} $spans {
     lappend order [list $net [expr {[lindex $span 1] - [lindex $span 0]}]]
 }
-foreach item [lsort -real -index 1 [lsort -index 0 $order]] {
+set order [lsort -real -index 1 [lsort -index 0 $order]]
+set guarded {}
+dict for {net clearance} $clearances {
+    set index [lsearch -exact -index 0 $order $net]
+    lappend guarded [lindex $order $index]
+    set order [lreplace $order $index $index]
+}
+foreach item [concat $guarded $order] {
     set net [lindex $item 0]
     lassign [dict get $spans $net] low high count
     if {$count < 2 && $low > 0 && $high < $height} continue
@@ -552,6 +628,9 @@ foreach item [lsort -real -index 1 [lsort -index 0 $order]] {
     }
     dict lappend columns $best [list $low $high]
     dict set risers $net [list [column_x $best] $low $high]
+    if {[dict exists $clearances $net]} {
+        dict set guarded_columns $best [list $low $high [dict get $clearances $net]]
+    }
 }
 set column_count [expr {[tcl::mathfunc::max {*}[dict keys $columns]] + 1}]
 set width [grid [expr {max($width, $edge_margin + 0.3 + $column_count * $column_pitch) + $edge_margin}]]
