@@ -286,3 +286,20 @@ the extracted slice at tt it passed every code and returned code 1, and the
 ``overdrive`` bench then found seven wrong decisions at that code with all seven slices
 on the same VIN. The trim does not see the other slices' kickback on VIN through its
 200 ohm source, nor the shared bias lines under seven slices. This is still open.
+
+Preamplifier outputs routed side by side
+----------------------------------------
+
+The layout script's router sorted each channel's tracks by name, so OUTP and OUTN always
+ran side by side 0.36 um apart, and their risers, like the two hold nodes', sat in
+neighbouring columns. The outputs now take the two ends of every shared channel with the
+other nets between them, swapping ends from channel to channel. Their risers and the
+hold-node risers are placed first with empty columns beside them, and the equaliser's
+fingers alternate drain and source so that neighbouring fingers face the same output.
+The extraction now gives 60.5 and 58.3 fF on the outputs, 12.0 fF between them, and 3.0 fF
+between the hold nodes (against 83.3, 72.6, 33.1 and 8.2 fF). About 7 fF of the remaining
+coupling is the drain and source metal of the equaliser and the clamp devices. The
+offset sigma of eight seeds on the extracted slice at tt is 1.31 mV (``signoff sim`` of
+``offset`` with ``--samples 8``), against 0.65 mV for the same seeds on the schematic.
+The slice grew from 18861 to 19372 um2. Each output still carries about twelve times the
+schematic's estimate.
