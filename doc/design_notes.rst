@@ -303,3 +303,20 @@ offset sigma of eight seeds on the extracted slice at tt is 1.31 mV (``signoff s
 ``offset`` with ``--samples 8``), against 0.65 mV for the same seeds on the schematic.
 The slice grew from 18861 to 19372 um2. Each output still carries about twelve times the
 schematic's estimate.
+
+Wrong codes at ss_cold and ss_hot
+---------------------------------
+
+The ss decisions were attacked three times. The first release's run gave 38 wrong codes
+at ss_cold and 4 at ss_hot. The rewritten preamplifier (gm1 tail, follower level,
+mean-sensing CMFB and clamp) and the W 18 equaliser brought its memory to 0.3 mV or less
+at every corner. The phase generator was then sized for its drawn wires and CCLK was
+given a clkbuf_16. The sign-off run of this release, on the slice's schematic, still
+gives 5 wrong codes at ss_cold and 4 at ss_hot in ``conv``, and 2 wrong decisions of
+other slices in the ``overdrive`` pattern at ss_cold. At ss_cold the ``conv`` bench
+prints that its input changes only 0.26 to 0.31 ns after the CCLK fall, because CCLK
+leaves the control about 1.3 ns after CLK there, while the strobe comes about 0.5 ns
+after the CCLK fall. The architecture asks the benches to change VIN 1 ns after the
+CCLK fall. The wrong codes at ss_cold (4 read as 3 and 3 as 4, each right after a
+change of input) fit an input that moves before the strobe. Timing the bench's input
+from CCLK, and a control whose CCLK follows CLK more closely, are the next steps.

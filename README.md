@@ -19,50 +19,63 @@ a nulled preamplifier.
  slice = preamp ─► follower ─► latch, with phases (local non-overlapping driver)
 ```
 
-This release is the first cut in transistors. Every analog block is a schematic on the
-kit's devices, the control is synthesised onto sky130_fd_sc_hd and simulated as the
-kit's cells, and nothing is drawn yet.
+This release draws the comparator slice in Magic and signs it off on its own: DRC, LVS,
+extraction and the drawn slice's decision row. It adds the trim procedure, which every
+conversion, level and overdrive run now performs before it measures. The macro's benches
+still simulate the slice from its leaves' xschem netlists, because the extracted slice
+missed rows that the schematic meets and made the whole-macro runs too slow for CI (see
+"The drawn slice" below and the design notes). The control is synthesised onto
+sky130_fd_sc_hd and simulated as the kit's cells.
 
 ## Results
 
-The figures below come from the schematic netlists of the leaf blocks, with the control
-simulated as the kit's cells. They were made by one `signoff run signoff/ravslice.toml` on
-this release's design, with the benches at bias code 7, because the trim procedure is
-not built yet. Nothing is drawn or extracted yet. The run ended SIGNOFF OPEN, and the
-rows that it missed are listed in `signoff/pending` with the reason for each.
+RESULTS_TABLE
 
-| row | limit | tt | worst corner | status |
-|---|---|---|---|---|
-| function_tt | 0 wrong codes | 0 | | met |
-| function | 0 wrong codes | 0 | 38 at ss_cold, 4 at ss_hot | missed |
-| levels | 7 mV or less | 1.31 mV | no value at ss_cold, 4.31 mV at ss_hot | missed |
-| offset_sigma | 2.5 mV or less, 40 seeds | 0.63 mV | no value for 5 seeds at ss_cold, 1.23 mV at ss_hot | missed |
-| overdrive | 0 wrong decisions | 0 | 3 at ss_cold | missed |
-| wakeup | 50 ns or less | 34.2 ns | no valid first code at ss_cold | missed |
-| pd_current | 2 µA or less | 0.11 µA | 10.3 µA at ff_hot | missed |
-| power | 12 mW or less, tt only | 6.28 mW | | met |
-| cmfb_phase_margin | 45 deg or more | 63.6 deg | 62.8 deg at ss_cold | met |
-| autozero_phase_margin | 45 deg or more | 71.9 deg | 71.9 deg at tt | met |
-| startup | 50 ns or less | 7.31 ns | 14.67 ns at ss_cold | met |
-| sizing_crossover_low | 44 to 46 mV | 44.42 mV | calculation | met |
-| sizing_crossover_high | 79 to 81 mV | 80.00 mV | calculation | met |
-| overdrive_250 (stretch) | 0 wrong decisions, ss only | | 4 at ss_cold, 0 at ss_hot | missed |
-| wakeup_25 (stretch) | 25 ns or less | 34.2 ns | no valid first code at ss_cold | missed |
+## Sampling window
 
-The offset sigma of the tt and ss_hot corners is taken over the `vos_mv` values that the
-40 seeds printed in that run. The model, logic and flow rows (model_levels, logic_bench,
-logic_reset and the five flow rows) are not built in this release and are listed as
-pending.
+WINDOW_TABLE
 
-![Input at the macro pin and the code while VALID is high, tt, from make demo](doc/conversion.png)
+## The drawn slice
 
-At ss, -40 C and 1.7 V every decision row is missed. A run of the analog core at that
-corner (not kept in the project) shows the gm1 tail at 0.16 to 0.19 V and the middle
-slice's follower output at 0.41 V, below the latch's 0.52 V floor, as the design notes
-describe. In power-down at ff,
-85 C, an operating-point run of the pd deck (not kept in the project) puts most of the
-10.3 µA in the phase drivers and the latches, which have no power-down switch. Both are
-the next release's work.
+![The drawn slice, rotated: input switches on the left, phase drivers on the right](doc/slice_layout.png)
+
+`layout/slice.tcl` draws one slice in Magic from the kit's device generators and wires it
+from the connectivity of the slice's LVS netlist, so a change of a leaf schematic is drawn
+again by `make all`. The floorplan is one column from the input switches through the gm1
+and gm2 pairs, the hold capacitors, the loads, the CMFB, the follower and the latch to the
+phase drivers. The gm1 and gm2 pairs are common-centroid with dummies at both ends, the
+two hold capacitors sit side by side, and the PMOS loads are interdigitated. VIN, VREF,
+CCLK, PD, VBN, VBP, VBC, Q and the supplies are labelled on metal at the slice's edges,
+so seven slices abut at one pitch. The plot is written by `make layout-snapshot`
+(`layout/snapshot.py`, KLayout), because Magic without a display draws only contacts.
+
+SLICE_FIGURES
+
+The extracted slice is not yet used by the macro's benches. A sign-off run with it in
+all seven positions (before the output routing fix) gave an offset sigma of about
+4.5 mV at tt, seven wrong decisions in the overdrive pattern at tt and level searches
+that left their brackets, and its `conv` runs passed their 30 minute limit at every
+corner. The outputs now couple 12 fF instead of 33 fF, and eight mismatch seeds on the
+extracted slice give 1.31 mV at tt (`signoff sim signoff/ravslice.toml offset --samples 8`
+with the slice listed by its layout). The remaining steps are in `signoff/pending`
+under `slice_layout`.
+
+
+## Trim
+
+The bias code sets every slice's current, I(code) = (14 + code)/21 of the top current.
+`scripts/trim.tcl` walks the code down from 7. At each code it runs the overdrive pattern
+at 200 MS/s, a 5 mV step after an opposite full-scale sample of each sign at every tap,
+and it stops at the first code that makes a wrong decision. It returns the code above the
+last one that passed, so the macro keeps one code of margin, and never more than 7. When
+no code passes it returns 7 and says so. It prints the pass vector, for example
+`7 pass, 6 pass, ..., 0 pass; code 1 taken`. The `conv`, `levels` and `overdrive` benches
+run the trim themselves and measure at the code that it returns.
+
+The trim runs each tap in its own deck with one slice, which makes it fast but blind to
+the other six slices on the same VIN. On the extracted slice at tt it returned code 1,
+at which the whole core then made seven wrong decisions (design notes, "Trim passes codes
+that fail in the whole core").
 
 ## Ports
 
@@ -99,11 +112,23 @@ make check
 `make demo` builds the netlists and the control, simulates the whole macro converting at
 typical from power-down, prints every valid code that it produced beside the expected
 code, and writes `build/demo/conversion.png` with the input and the output code. The
-plot in `doc/conversion.png` was written by `make demo` on this release's design.
+plot in `doc/conversion.png` was written by `make demo` on the first release's design and
+has not been made again for this one.
 
 `make check` builds everything from source, runs the project's own tests
 (`tests/run.tcl`), then runs `signoff run` whole on each configuration in `signoff/`.
-`.ci/run` installs the Debian packages that the build uses and calls `make check`.
+`.ci/run` installs the Debian packages that the build uses, calls `make check`, and
+prints the wall time and the CPU time of everything that it ran.
+
+Other targets serve the design work and are not run by CI:
+
+| target | what it runs |
+|---|---|
+| `make window` | the `window` bench at the four corners, for the sampling window table |
+| `make preamp-memory` | the preamplifier's switch and memory bench at the four corners |
+| `make layout` | draws the slice into `build/layout/slice.gds` (also part of `make all`) |
+| `make layout-snapshot` | writes `doc/slice_layout.png` from the drawn slice |
+| `make crossings` | the shortest benches at the crossings of supply, temperature and passives, from `crossings/crossings.toml` |
 
 ## Run time
 
@@ -132,14 +157,16 @@ cost about 140 CPU-minutes of simulation, against the 220 that the plan budgets.
 | folder | contents |
 |---|---|
 | `blocks/` | leaf schematics: ladder, preamp, follower, latch, phases, bias |
+| `layout/` | the slice's Magic script and its snapshot script |
+| `crossings/` | the configuration of the crossing corners |
 | `spice/` | the slice and the macro, hand-written above the leaves |
 | `rtl/` | the conversion control in SystemVerilog |
-| `benches/` | ngspice decks and Tcl command benches, one for each bench of `signoff/ravslice.toml` |
+| `benches/` | ngspice decks and Tcl command benches, one for each bench of the two configurations |
 | `scripts/` | synthesis, netlist conversion, ngspice session, scoring, sizing, schematic generators, demo |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the macro's and the drawn slice's configurations, the locked limits and the pending list |
 | `tests/` | the project's own tests, their cases and the planted faults |
 | `doc/` | design review, design notes and plots |
 
-The schematics `blocks/latch.sch` and `blocks/phases.sch` are written by
-`scripts/schematics/latch.tcl` and `scripts/schematics/phases.tcl`. Change the script and
+The schematics `blocks/preamp.sch`, `blocks/latch.sch` and `blocks/phases.sch` are
+written by the scripts of the same name in `scripts/schematics/`. Change the script and
 rerun it (`tclsh scripts/schematics/latch.tcl blocks/latch.sch`).
