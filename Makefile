@@ -51,11 +51,11 @@ test:
 signoff: all
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 check: all test signoff
 
