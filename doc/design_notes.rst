@@ -320,3 +320,17 @@ after the CCLK fall. The architecture asks the benches to change VIN 1 ns after 
 CCLK fall. The wrong codes at ss_cold (4 read as 3 and 3 as 4, each right after a
 change of input) fit an input that moves before the strobe. Timing the bench's input
 from CCLK, and a control whose CCLK follows CLK more closely, are the next steps.
+
+Active power over its limit after the phase wiring
+--------------------------------------------------
+
+The sign-off run of this release gives 12.99 mW at tt and the top code, against 12 mW,
+where the first release gave 6.28 mW. A transient of the bias block and seven slice
+schematics with an ideal CCLK (a deck not kept in the project) gives 12.2 mW, of which
+3.6 mW is static (284 uA a slice). The same deck with the phase generator's wire loads
+set to zero gives 7.5 mW, so the drawn phase wiring, about 1.05 pF a slice switched once
+a cycle, costs 4.7 mW, and the wide drivers that it needs add to it. The phase drivers
+sit at the far end of the 390 um column from the switches that they drive. Placing the
+switch drivers beside the input and auto-zero switches, which shortens the lines and
+lets the drivers shrink, is the fix to try next. The ``power`` row is missed in this
+release, so CI fails on it.
