@@ -29,11 +29,77 @@ sky130_fd_sc_hd and simulated as the kit's cells.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/ravslice.toml` of this release's
+design, with the slice simulated from its leaves' xschem netlists, the control as the
+kit's cells, and every conversion, level and overdrive run at the code that its own trim
+returned (code 1 at every corner). The `slice_decision` row comes from
+`signoff run signoff/slice.toml` on the drawn and extracted slice. CI repeats both runs
+and prints the same figures. Rows that are missed stand in `signoff/pending` with their
+reasons, except `power`, which was met in the first release and now fails CI.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| function_tt | 0 wrong codes | 0 | | | | met |
+| function | 0 wrong codes | 0 | 5 | 4 | 0 | missed |
+| levels | 7 mV or less | 2.06 | 1.69 | 2.81 | 4.31 | met |
+| offset_sigma | 2.5 mV or less, 40 seeds | 0.91 | 1.33 | 1.83 | | met |
+| overdrive | 0 wrong decisions | 0 | 2 | 0 | 0 | missed |
+| wakeup | 50 ns or less | 38.0 | 38.3 | 38.2 | 37.9 | met |
+| pd_current | 2 µA or less | 0.047 | 0.046 | 0.054 | 0.107 | met |
+| power | 12 mW or less | 12.99 | | | | missed, fails CI |
+| cmfb_phase_margin | 45 deg or more | 67.0 | 71.5 | 68.7 | 63.5 | met |
+| autozero_phase_margin | 45 deg or more | 69.6 | 71.7 | 77.6 | 76.8 | met |
+| startup | 50 ns or less | 12.45 | 16.73 | 13.63 | 9.89 | met |
+| sizing_crossover_low | 44 to 46 mV | 44.42 | | | | met (calculation) |
+| sizing_crossover_high | 79 to 81 mV | 80.00 | | | | met (calculation) |
+| slice_decision (drawn slice, extracted) | 0 wrong or late decisions | 0 | 0 | 0 | 0 | met |
+| overdrive_250 (stretch) | 0 wrong decisions | | 14 | 5 | | missed |
+| wakeup_25 (stretch) | 25 ns or less | 38.0 | 38.3 | 38.2 | 37.9 | missed |
+
+Levels are in mV from the ideal tap, phase margins in degrees, wake-up and start-up in
+ns, pd_current in µA and power in mW. The offset sigma is taken over the `vos_mv` values
+of the 40 seeds at each corner; `offset` runs at tt, ss_cold and ss_hot only. The
+overdrive errors count every wrong decision of every slice in the pattern; the 5 mV
+slice's own were 0 at every corner at 200 MS/s and 6 of the 14 at ss_cold and 250 MS/s.
+The model, logic and flow rows (model_levels, logic_bench, logic_reset and the five flow
+rows) are not built in this release and are listed as pending.
+
+The `startup` bench was also run once on two broken copies (`signoff sim` at tt, before
+the macro benches returned to the slice's schematic): with PD held high and with IREF
+removed, both gave 1000 ns, so both fail the row.
+
+![Input at the macro pin and the code while VALID is high, tt, from make demo](doc/conversion.png)
 
 ## Sampling window
 
-WINDOW_TABLE
+gm1 integrates VIN against its tap from the input switch closing, shortly after the CCLK
+rise, to the strobe, shortly after the CCLK fall. VIN must therefore be settled over that
+whole window. The control makes CCLK from CLK through its clock gate and a clkbuf_16, so
+the window, measured from the macro's CLK, moves with the corner. The table gives it from
+`make window` (the `window` bench, one slice of seven from the leaves' netlists, the
+control as the kit's cells, 200 MS/s, top code), run on this release's design.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| CLK rise to input switch closing | 1.26 ns | 1.72 ns | 1.70 ns | 1.08 ns |
+| CLK fall to strobe | 0.84 ns | 1.17 ns | 1.12 ns | 0.72 ns |
+| CCLK fall to strobe | 0.32 ns | 0.45 ns | 0.41 ns | 0.30 ns |
+| input switch closing to strobe | 2.08 ns | 1.95 ns | 1.93 ns | 2.14 ns |
+| non-overlap, tap to input switch | 230 ps | 300 ps | 298 ps | 222 ps |
+| non-overlap, input to tap switch | 226 ps | 303 ps | 289 ps | 218 ps |
+| equalise | 0.36 ns | 0.47 ns | 0.47 ns | 0.28 ns |
+| auto-zero | 1.64 ns | 1.32 ns | 1.39 ns | 1.78 ns |
+
+The bench fails when an edge is missing, when the two switch pairs overlap or leave less
+than 80 ps between them, when the input switch is closed across the CCLK fall or the
+strobe comes before it, when the amplify phase is shorter than 1.5 ns, or when
+equalisation and auto-zero come out of order. Every figure above is judged and passed.
+
+Note that the `conv` bench changes VIN 1 ns after the CLK fall, which is before the
+strobe at ss_cold and ss_hot. The wrong codes at those corners fit that, as the design
+notes describe. The core benches (`levels`, `overdrive`, `offset` and the trim) drive
+CCLK from CLK through one clkbuf_16 without the control's clock gate, so their input
+changes after the strobe.
 
 ## The drawn slice
 
@@ -49,7 +115,22 @@ CCLK, PD, VBN, VBP, VBC, Q and the supplies are labelled on metal at the slice's
 so seven slices abut at one pitch. The plot is written by `make layout-snapshot`
 (`layout/snapshot.py`, KLayout), because Magic without a display draws only contacts.
 
-SLICE_FIGURES
+`signoff run signoff/slice.toml` on this release's layout ended SIGNOFF PASS:
+
+| check | result |
+|---|---|
+| DRC (KLayout deck of the kit) | pass |
+| LVS (netgen, against the leaves' LVS netlists) | pass |
+| extraction | wire capacitance only (parasitics "c") |
+| area | 19372 µm² (48.70 × 397.79 µm) |
+| slice_decision, extracted, 4 corners | 0 wrong or late decisions at each |
+| planted circuit fault `latch_coupling_enable` | caught by `slice_decision` |
+| planted layout fault `slice_mim_via` | caught by LVS |
+
+The circuit fault swaps the enables of the latch's coupling tri-states in the latch's
+schematic generator. It was aimed at the macro's `conv` run in the first release and now
+at `slice_decision`, which is the shortest bench that sees the storage latch. The layout
+fault leaves out the via3 of the metal4 pin stack, which opens every MIM capacitor.
 
 The extracted slice is not yet used by the macro's benches. A sign-off run with it in
 all seven positions (before the output routing fix) gave an offset sigma of about
@@ -132,25 +213,28 @@ Other targets serve the design work and are not run by CI:
 
 ## Run time
 
-CPU time of each bench at tt, from the same run, on a machine with 8 cores that ran one
-ngspice thread a simulation:
+Time of each bench at tt in the sign-off run of the results above, on a machine with 8
+cores that ran one ngspice thread a simulation. Each figure is the wall time of one run
+while the other corners ran beside it, which is close to its CPU time.
 
-| bench | runs at tt | CPU time at tt | corners |
-|---|---|---|---|
-| conv | 1 | 12.4 min | 4 |
-| levels | 1 | 5.4 min | 4 |
-| overdrive | 1 | 1.7 min | 4, and 2 at 250 MS/s |
-| offset | 40 seeds | 28 s a seed, 18.7 min | 3 |
-| pd | 1 | 2.4 min | 4 |
-| power | 1 | 4.6 min | tt |
-| startup | 1 | 31 s | 4 |
-| loops | 1 | 1 s | 4 |
-| sizing | 1 | under 1 s | none |
+| bench | runs at tt | time at tt | of which trim | corners |
+|---|---|---|---|---|
+| conv | 1 | 26.1 min | 3.4 min | 4 |
+| levels | 1 | 11.8 min | 3.3 min | 4 |
+| overdrive | 1 | 6.6 min | 4.2 min | 4, and 2 at 250 MS/s |
+| offset | 40 seeds | 19 s a seed, 12.6 min | | 3 |
+| power | 1 | 8.4 min | | tt |
+| pd | 1 | 1.6 min | | 4 |
+| startup | 1 | 1.3 min | | 4 |
+| loops | 1 | 3 s | | 4 |
+| sizing | 1 | under 1 s | | none |
+| slice_decision (drawn slice) | 1 | about 2 min | | 4 |
 
-`.ci/run` on a clean clone, with an empty HOME, took 34 min 55 s of wall time on 8 cores
-and 159 CPU-minutes. The spec check took 24.5 min of it and the planted fault, which
-repeats the `conv` run at tt on a patched copy, took 10.4 min. The four corners together
-cost about 140 CPU-minutes of simulation, against the 220 that the plan budgets.
+The macro's sign-off run took 33 min 36 s of wall time and 228 CPU-minutes, and the
+slice's took 7 min 27 s and 18 CPU-minutes with its two planted faults. That is over the
+200 CPU-minutes that CI may use, and on a machine with 2 cores the run would take about
+2 hours. CI_TIMES The `window` and `preamp_memory` benches carry no row, so `signoff run`
+does not run them; `make window` and `make preamp-memory` do.
 
 ## Folders
 
