@@ -98,8 +98,8 @@ equalisation and auto-zero come out of order. Every figure above is judged and p
 Note that the `conv` bench changes VIN 1 ns after the CLK fall, which is before the
 strobe at ss_cold and ss_hot. The wrong codes at those corners fit that, as the design
 notes describe. The core benches (`levels`, `overdrive`, `offset` and the trim) drive
-CCLK from CLK through one clkbuf_16 without the control's clock gate, so their input
-changes after the strobe.
+CCLK from CLK through one clkbuf_16 without the control's clock gate. Their strobe should
+therefore come before the input changes, but their window was not measured.
 
 ## The drawn slice
 
