@@ -133,7 +133,8 @@ once more. These are the cases found there.
      - The followers drive separate legs averaged by equal res_high_po resistors, and
        a differential clamp limits the outputs to about 0.25 V apart. The residual
        memory after a full-scale sample of either sign must be 0.5 mV or less at the
-       input.
+       input. The memory is met; the clamp limits the swing to 0.46 to 0.78 V, not
+       0.25 V, which is open (design notes).
      - ``preamp_memory``; rows function and overdrive.
    * - 12
      - gm1's lvt gate-source voltage is 0.70 to 0.72 V at ss_cold, so with the
@@ -163,8 +164,9 @@ once more. These are the cases found there.
        strobe, 0.3 ns into the next amplify phase. gm1 integrates over the whole
        amplify phase, so a late 80 mV step moves the decision by about 8 mV.
      - serious
-     - The input must be settled over the whole amplify phase. Benches change VIN
-       1 ns after the CCLK fall, and the README gives the window at every corner.
+     - The input must be settled over the whole amplify phase, and the README gives
+       the window at every corner. The ``conv`` bench still changes VIN 1 ns after
+       the CLK fall, which is before the strobe at ss_cold and ss_hot; this is open.
      - ``window`` (figures in the README); rows overdrive and function.
    * - 16
      - At ss_cold an output common mode of 1.25 V puts the follower output at
@@ -207,7 +209,8 @@ once more. These are the cases found there.
      - serious
      - The whole CI stays within 200 CPU-minutes and prints its total. The walk runs
        one slice at a time and stops early, and the analog-core transients cap the
-       internal step at 200 ps where that was checked against the old setting.
+       internal step at 200 ps. The 20 ps comparison was not run for every bench in
+       this release, and the CI is over its 200 CPU-minutes (README, "Run time").
      - The CPU total that ``.ci/run`` prints.
    * - 21
      - The ngspice session did not fail on "simulation(s) aborted" or "Timestep too
