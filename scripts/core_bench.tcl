@@ -7,7 +7,7 @@ source [file join $root scripts trim.tcl]
 
 # Transient step of the analog core
 # A 200 ps step caps the internal step at 200 ps. The latch and phase edges are left to the
-# step control, and the overdrive figures at ss_hot matched those of a 20 ps step.
+# step control. A comparison with a 20 ps step is not part of this project's runs.
 set coreStep 200p
 
 # Input staircase that changes 1 ns after each falling clock edge
