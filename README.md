@@ -233,7 +233,9 @@ while the other corners ran beside it, which is close to its CPU time.
 The macro's sign-off run took 33 min 36 s of wall time and 228 CPU-minutes, and the
 slice's took 7 min 27 s and 18 CPU-minutes with its two planted faults. That is over the
 200 CPU-minutes that CI may use, and on a machine with 2 cores the run would take about
-2 hours. CI_TIMES The `window` and `preamp_memory` benches carry no row, so `signoff run`
+2 hours. `.ci/run` on a clean clone with an empty HOME printed
+`ci: wall time 37 min 47 s, CPU time 240.8 min` on 8 cores. It ended with the macro's
+SIGNOFF FAIL, on the `power` row alone, and the slice's SIGNOFF PASS. The `window` and `preamp_memory` benches carry no row, so `signoff run`
 does not run them; `make window` and `make preamp-memory` do.
 
 ## Folders
