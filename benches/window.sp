@@ -118,7 +118,7 @@ if faults = 0
     let faults = faults + 1
   end
   if gap_sht_to_smp_ps < 80 | gap_smp_to_sht_ps < 80
-    echo "window: the input and tap switches overlap by less than 80 ps"
+    echo "window: the input and tap switches leave less than 80 ps between them"
     let faults = faults + 1
   end
   if strobe < cclk_fall | smp_on > cclk_fall
