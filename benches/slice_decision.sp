@@ -57,6 +57,7 @@ save v(Q) v(HELD) v(VDD)
 
 * a 100 ps step caps the internal step at 100 ps and leaves the latch and phase
 * edges to the step control; the decisions at tt and ss_hot matched a 20 ps step
+* on an earlier layout of the slice, and were not compared again since
 tran 100p 58n
 
 * read each decision a quarter period into the next amplify phase, and as the
