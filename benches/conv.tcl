@@ -84,10 +84,15 @@ foreach phase {0.25 0.5 0.75} volts [list $below $above $below] k {1 4 7} {
 set cycles [llength $inputs]
 set stop [expr {[edge_time $cycles] + 0.5 * $period}]
 
-# Stimulus: input changes 1 ns after each falling clock edge; PD edges are centred on their times
+# Stimulus: the input changes 1 ns or more after each CCLK fall, inside auto-zero, as the
+# sampling window asks. CCLK falls 0.6 to 1.0 ns after CLK through the control, and the input
+# switch opens up to 0.92 ns after the CCLK fall (window bench), so the input changes 2.2 ns
+# after the CLK fall; the next input switch closes 3.7 ns or more after it. PD edges are
+# centred on their times.
+set inputDelay 2.2
 set changeTimes {}
 for {set n 0} {$n < $cycles} {incr n} {
-    lappend changeTimes [expr {[edge_time $n] - 0.5 * $period + 1.0}]
+    lappend changeTimes [expr {[edge_time $n] - 0.5 * $period + $inputDelay}]
 }
 set pdTimes {0}
 set pdValues [list $vdd]
@@ -165,8 +170,18 @@ foreach change $changeTimes {
         lappend gaps [expr {$change + 0.05 - $last}]
     }
 }
-if {[llength $gaps]} {
-    puts [format "# input changes %.3f to %.3f ns after the CCLK fall" [tcl::mathfunc::min {*}$gaps] [tcl::mathfunc::max {*}$gaps]]
+if {[llength $gaps] == 0} {
+    puts stderr "conv: no CCLK fall precedes an input change, so the clock never ran"
+    exit 1
+}
+puts [format "# input changes %.3f to %.3f ns after the CCLK fall" [tcl::mathfunc::min {*}$gaps] [tcl::mathfunc::max {*}$gaps]]
+
+# An input that changes before the input switch has opened would score the stimulus, not the
+# macro. The fall is taken at the first saved point past half the supply, so the gap may read
+# up to one step short; 0.9 ns is the floor.
+if {[tcl::mathfunc::min {*}$gaps] < 0.9} {
+    puts stderr "conv: the input changes less than 0.9 ns after a CCLK fall, inside the amplify or hold phase"
+    exit 1
 }
 
 # Score each registered code

@@ -25,7 +25,8 @@ rclk CLKS CLKIN 50
 xclkbuf CLKIN 0 0 VDD VDD CCLK sky130_fd_sc_hd__clkbuf_16
 
 * input: two idle cycles at the tap, then 0.98, 0.895, 0.82 and 0.905 V twice,
-* each crossing its midpoint 1 ns after the CCLK fall
+* each crossing its midpoint 1.2 ns after the CLK fall; CCLK follows the clkbuf_16 up to
+* 0.57 ns later (ss_hot), so the input moves sooner after the strobe than in the macro benches
 vin IN 0 pwl(0 0.9 10.6n 0.9 10.7n 0.98 15.6n 0.98 15.7n 0.895 20.6n 0.895 20.7n 0.82
 + 25.6n 0.82 25.7n 0.905 30.6n 0.905 30.7n 0.98 35.6n 0.98 35.7n 0.895 40.6n 0.895
 + 40.7n 0.82 45.6n 0.82 45.7n 0.905)

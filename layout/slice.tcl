@@ -8,10 +8,14 @@ set outdir [file join $root build layout]
 # fingers, one named N times as N equal fingers, and ~NAME is a finger of
 # NAME with every terminal on the bulk rail. *n and *p stand for the block's
 # other NMOS or PMOS. Long rows wrap, and every MOS row gets a bulk tap at
-# both ends. The phase drivers start with the input and tap switch drivers,
-# because their lines run down to the input switches and carry the heaviest
-# wire loads of the slice.
+# both ends. The input and tap switch drivers sit below the input switches,
+# so that their four lines stay short, and the equalise, auto-zero and strobe
+# drivers sit above the latch: no gate that switches after the strobe lies
+# between the preamplifier's outputs and the latch, whose inputs it would
+# kick while the latch decides.
 set floorplan {
+    xphases {XM3n XM4n XM5na XM5nb XM6n XM7na XM7nb XM7nc XM8n XM9n XM10na XM10nb XM10nc XM11n XM12n}
+    xphases {XM3p XM4p XM5pa XM5pb XM6p XM7pa XM7pb XM7pc XM8p XM9p XM10pa XM10pb XM10pc XM11p XM12p}
     xpreamp {XMS1 XMS3}
     xpreamp {XMS2 XMS4}
     xpreamp {XMT1}
@@ -31,12 +35,10 @@ set floorplan {
     xlatch {XM1 XM9 XM10 XM11 XM12}
     xlatch {XM13ni XM13ne XM14ni XM14ne XM15ni XM15ne XM16ni XM16ne XM17n}
     xlatch {XM13pi XM13pe XM14pi XM14pe XM15pi XM15pe XM16pi XM16pe XM17p}
-    xphases {XM7na XM7nb XM7nc XM8n XM9n XM10na XM10nb XM10nc XM11n XM12n}
-    xphases {XM7pa XM7pb XM7pc XM8p XM9p XM10pa XM10pb XM10pc XM11p XM12p}
-    xphases {XM0n XM1n XM2n XM3n XM4n XM5na XM5nb XM6n XM13n XM14n XM15na XM15nb XM15nc XM16n}
-    xphases {XM0p XM1p XM2p XM3p XM4p XM5pa XM5pb XM6p XM13p XM14p XM15pa XM15pb XM15pc XM16p}
-    xphases {XM17n XM18n XM19n XM20n XM21n XM22n XM23na XM23nb XM24n XM25n XM26na XM26nb XM27n XM28n XM29n XM30n}
-    xphases {XM17p XM18p XM19p XM20p XM21p XM22p XM23pa XM23pb XM24p XM25p XM26pa XM26pb XM27p XM28p XM29p XM30p}
+    xphases {XM17n XM18n XM19n XM20n XM21n XM22n XM23na XM23nb XM24n XM25n XM31n XM26na XM26nb XM27n XM28n}
+    xphases {XM17p XM18p XM19p XM20p XM21p XM22p XM23pa XM23pb XM24p XM25p XM31p XM26pa XM26pb XM27p XM28p}
+    xphases {XM0n XM1n XM2n XM13n XM14n XM15na XM15nb XM15nc XM16n XM29n XM30n}
+    xphases {XM0p XM1p XM2p XM13p XM14p XM15pa XM15pb XM15pc XM16p XM29p XM30p}
 }
 
 # Ports shared by abutting slices run across the whole width; the others
@@ -598,9 +600,11 @@ dict for {net span} $spans {
 # Place the risers of the outputs and the hold nodes first, each with
 # empty columns on both sides over its span, then the short risers next to
 # their own pins, and leave the long ones the columns that stay free over
-# the whole height
+# the whole height. The bias lines and the CMFB node keep a free column too:
+# VBN is shared by all seven slices, and an auto-zero line beside it moved
+# the gm1 tail at every edge.
 set guarded_columns [dict create]
-set clearances [dict create OUTN 3 OUTP 3 xpreamp/HN 1 xpreamp/HP 1]
+set clearances [dict create OUTN 3 OUTP 3 xpreamp/HN 1 xpreamp/HP 1 VBN 2 VBP 1 VBC 1 xpreamp/CMX 1]
 set order {}
 dict for {net span} $spans {
     lappend order [list $net [expr {[lindex $span 1] - [lindex $span 0]}]]

@@ -10,12 +10,14 @@ source [file join $root scripts trim.tcl]
 # step control. A comparison with a 20 ps step is not part of this project's runs.
 set coreStep 200p
 
-# Input staircase that changes 1 ns after each falling clock edge
+# Input staircase that changes 1 ns or more after each CCLK fall, inside auto-zero: the
+# bench clock reaches seven slices' CCLK through one clkbuf_16, up to 0.6 ns later at
+# ss_hot, so the input changes 1.7 ns after the bench clock falls
 proc input_points {values period warmup} {
     set firstEdge [expr {2.0 + $warmup * $period}]
     set points [list 0 [lindex $values 0]]
     for {set n 1} {$n < [llength $values]} {incr n} {
-        set change [expr {$firstEdge + ($n - 0.5) * $period + 1.0}]
+        set change [expr {$firstEdge + ($n - 0.5) * $period + 1.7}]
         lappend points [format %.4gn $change] [lindex $values [expr {$n - 1}]] [format %.4gn [expr {$change + 0.1}]] [lindex $values $n]
     }
     return $points

@@ -15,8 +15,9 @@ but falls three gates after the CCLK rise, so the chain is back at rest early in
 high phase. ST shares the gate that ends AZ, so it falls two gates after the CCLK
 rise. PD holds SMP, SHT and LAT low, so in power-down neither VIN nor the tap reaches gm1
 and the latch rests in reset with no PMOS drain pulled low. Gate PMOS are hvt for the same
-reason. Every net carries its wire from the extracted slice; the switch lines run the
-height of the slice, so their drivers are wide."
+reason. Every net carries its wire from the extracted slice. The input and tap switch
+drivers sit beside the input switches, so their lines are short and their drivers narrow;
+the auto-zero and equalise drivers sit above the latch, with the strobe gates."
 sch::pins {
     {iopin VDD} {iopin VSS} {ipin CCLK} {ipin PD} {opin SMP} {opin SMPB} {opin SHT} {opin SHTB}
     {opin AZ} {opin AZB} {opin EQ} {opin EQB} {opin LAT} {opin LATB} {opin ST} {opin STB}
@@ -53,14 +54,14 @@ inv 2 CKN CKP 3.0 2.0 "drives the strobe gate"
 sch::newRow
 
 # Clock the switches from CCLK, rising late and falling at once
-inv 3 CCLK SKEWB 0.5 1.18 "weak NMOS keeps SHT behind the
+inv 3 CCLK SKEWB 0.9 1.18 "weak NMOS keeps SHT behind the
 AZ PMOS on a slow CCLK edge"
 inv 4 SKEWB SKEWED 0.84 5.0 "PMOS sets the skew"
 fet n M5na 4.0 0.15 CKDN SKEWED STACK5 "late input next to the output"
 fet n M5nb 4.0 0.15 STACK5 CCLK VSS "series pair of M5na"
 fet p M5pa 1.0 0.15 CKDN SKEWED VDD "pull-up of M5na, not timed"
-fet p M5pb 1.5 0.15 CKDN CCLK VDD "opens the input switch after the strobe;
-small for the CCLK load"
+fet p M5pb 3.0 0.15 CKDN CCLK VDD "opens the input switch after the strobe,
+within 0.92 ns of the CCLK fall at ss_cold"
 sch::newRow
 inv 6 CKDN CKD 3.0 4.0 "true switch clock, ahead of SHTB"
 sch::newRow
@@ -72,19 +73,19 @@ fet n M7nc 5.0 0.15 STACKC7 PDB VSS "bottom of the stack"
 fet p M7pa 4.0 0.15 SMPX CKD VDD "pull-up of M7na"
 fet p M7pb 3.0 0.15 SMPX SHTB VDD "pull-up of M7nb"
 fet p M7pc 1.0 0.15 SMPX PDB VDD "pull-up of M7nc, power-down only"
-inv 8 SMPX SMP 4.0 24.0 "PMOS closes the input switch
-through the long SMP line"
+inv 8 SMPX SMP 4.0 16.0 "PMOS closes the input switch
+and sets the start of the amplify phase"
 sch::newRow
-inv 9 SMP SMPB 4.0 24.0 "PMOS starts the input-to-tap gap"
+inv 9 SMP SMPB 4.0 12.0 "PMOS starts the input-to-tap gap"
 fet n M10na 8.0 0.15 SHTX CKDN STACK10 "three in series pull SHTX down"
 fet n M10nb 8.0 0.15 STACK10 SMPB STACKC10 "series pair of M10na"
 fet n M10nc 8.0 0.15 STACKC10 PDB VSS "bottom of the stack"
 fet p M10pa 10.0 0.15 SHTX CKDN VDD "opens the tap switch, drives M11"
 fet p M10pb 3.0 0.15 SHTX SMPB VDD "pull-up of M10nb"
 fet p M10pc 1.0 0.15 SHTX PDB VDD "pull-up of M10nc, power-down only"
-inv 11 SHTX SHT 5.0 24.0 "PMOS ends the input-to-tap gap"
+inv 11 SHTX SHT 5.0 12.0 "PMOS ends the input-to-tap gap"
 sch::newRow
-inv 12 SHT SHTB 3.0 24.0 "PMOS sets the tap-to-input gap"
+inv 12 SHT SHTB 3.0 12.0 "PMOS sets the tap-to-input gap"
 sch::newRow
 
 # Hold back the falling edge of the strobe
@@ -131,15 +132,18 @@ inv 25 EQB EQ 3.0 10.0 "drives the equalising NMOS"
 sch::newRow
 
 # End auto-zero and the storage latch window at the rising edge
+# CKNA is a copy of CKN for this gate, so that M26 does not load the strobe path
+inv 31 CCLK CKNA 2.0 1.5 "NMOS opens auto-zero at the CCLK rise;
+its PMOS only resets before the strobe"
 fet n M26na 3.0 0.15 AZX OPENED STACK26 "drives the AZ and ST buffers"
-fet n M26nb 3.0 0.15 STACK26 CKN VSS "series pair of M26na"
+fet n M26nb 3.0 0.15 STACK26 CKNA VSS "series pair of M26na"
 fet p M26pa 2.0 0.15 AZX OPENED VDD "pull-up of M26na"
-fet p M26pb 8.0 0.15 AZX CKN VDD "opens auto-zero at the CCLK rise,
+fet p M26pb 12.0 0.15 AZX CKNA VDD "opens auto-zero at the CCLK rise,
 ahead of SHT"
-inv 27 AZX AZ 5.0 12.0 "drives the auto-zero NMOS; PMOS
+inv 27 AZX AZ 4.0 10.0 "drives the auto-zero NMOS; PMOS
 sets the EQ to AZ gap"
 sch::newRow
-inv 28 AZ AZB 2.0 16.0 "PMOS opens the auto-zero PMOS
+inv 28 AZ AZB 2.0 12.0 "PMOS opens the auto-zero PMOS
 ahead of SHT"
 inv 29 AZX ST 0.84 2.35 "storage latch enable"
 inv 30 ST STB 0.84 2.35 "complement enable"
@@ -148,10 +152,10 @@ sch::newRow
 # Load each net with its wire from the extracted slice
 set index 0
 foreach {net value} {
-    SMP 78 SMPB 68 SHT 65 SHTB 64 AZ 70 AZB 55 EQ 58 EQB 75 LAT 45 LATB 30 ST 41 STB 32
-    CKN 32 CKP 22 CKDN 24 CKD 17 PDB 24 SKEWB 12 SKEWED 13 SMPX 17 SHTX 25 STROBEHOLDB 23
-    STROBEHOLD 11 PULLUP15 24 DECIDEDB 18 DECIDED 12 EQUALB 12 EQUALED 17 OPENB 11
-    OPENED 13 EQX 15 AZX 23
+    SMP 29 SMPB 27 SHT 30 SHTB 31 AZ 52 AZB 40 EQ 46 EQB 64 LAT 44 LATB 32 ST 28 STB 24
+    CKN 12 CKP 18 CKDN 25 CKD 12 PDB 69 SKEWB 11 SKEWED 12 SMPX 19 SHTX 23 STROBEHOLDB 17
+    STROBEHOLD 12 PULLUP15 24 DECIDEDB 17 DECIDED 11 EQUALB 12 EQUALED 16 OPENB 11 OPENED 14
+    EQX 15 AZX 35 CKNA 15 CCLK 81
 } {
     incr index
     sch::load Cw$index ${value}f $net "wire, extracted"
