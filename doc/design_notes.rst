@@ -318,19 +318,66 @@ prints that its input changes only 0.26 to 0.31 ns after the CCLK fall, because 
 leaves the control about 1.3 ns after CLK there, while the strobe comes about 0.5 ns
 after the CCLK fall. The architecture asks the benches to change VIN 1 ns after the
 CCLK fall. The wrong codes at ss_cold (4 read as 3 and 3 as 4, each right after a
-change of input) fit an input that moves before the strobe. Timing the bench's input
-from CCLK, and a control whose CCLK follows CLK more closely, are the next steps.
+change of input) fit an input that moves before the strobe.
+
+The fourth attempt timed the benches' input from CCLK, as the architecture asks: ``conv``
+and ``power`` change VIN 2.2 ns after the CLK fall and the core benches 1.7 ns after the
+bench clock's fall, and ``conv`` fails when its input moves less than 0.9 ns after a
+CCLK fall. The phase drivers also moved beside their switches, and the input switch now
+opens 0.56 to 0.92 ns after the CCLK fall (``window``). In the sign-off run after both
+changes, ``conv`` prints that its input changes 1.12 to 1.65 ns after the CCLK fall at
+the four corners, and ``function`` gives 3 wrong codes at ss_cold and 2 at ss_hot. Every
+one is a 5 mV sample right after a full-scale sample of the other sign, read as if the
+input lay further from the earlier sample than it does: 0.845 V after 0.98 V read as
+code 0, 0.905 V after 0.98 V as 3, 0.955 V after 0.82 V as 7 (ss_cold). The ``overdrive`` pattern gives 3
+wrong decisions at ss_cold, all of slices 15 mV from the input, none of the 5 mV slice.
+The offset bench puts the mean offset of one slice at ss_cold at +3.1 mV over 40 seeds
+(+3.0 mV for the design before this change, in a scratch run of the same bench),
+against -0.3 mV at tt, and ``levels`` gives 6.19 mV at ss_cold. A systematic offset at
+ss_cold and a residue of the previous sample together exceed the 5 mV step there; their
+cause is not yet found.
 
 Active power over its limit after the phase wiring
 --------------------------------------------------
 
-The sign-off run of this release gives 12.99 mW at tt and the top code, against 12 mW,
+The first sign-off run of this release gave 12.99 mW at tt and the top code, against 12 mW,
 where the first release gave 6.28 mW. A transient of the bias block and seven slice
 schematics with an ideal CCLK (a deck not kept in the project) gives 12.2 mW, of which
 3.6 mW is static (284 uA a slice). The same deck with the phase generator's wire loads
 set to zero gives 7.5 mW, so the drawn phase wiring, about 1.05 pF a slice switched once
 a cycle, costs 4.7 mW, and the wide drivers that it needs add to it. The phase drivers
-sit at the far end of the 390 um column from the switches that they drive. Placing the
-switch drivers beside the input and auto-zero switches, which shortens the lines and
-lets the drivers shrink, is the fix to try next. The ``power`` row is missed in this
-release, so CI fails on it.
+sit at the far end of the 390 um column from the switches that they drive.
+
+The fix moves the drivers towards their switches. The input and tap switch drivers, with
+the skew pair that clocks them, now sit below the input switches, and the equalise and
+auto-zero gates sit above the latch, beside the strobe gates. SMP, SMPB, SHT and SHTB fell
+from 64 to 78 fF to 27 to 31 fF, at the price of 81 fF of CCLK wire a slice (22 fF
+before), since CCLK now reaches both ends of the column. The input and tap switch drivers
+shrank from W 24 to W 12 and 16. The same deck as above gives 6.45 mW in the seven phase
+generators, against 8.05 mW. The sign-off run of this release (``signoff run
+signoff/ravslice.toml``, slice schematic with the new wire loads) gives 11.93 mW at tt,
+0.6 % under the limit, so the margin is thin.
+
+Four placements failed on the way, each in ``slice_decision`` on the extraction (runs in
+scratch copies of the project, not kept):
+
+- Switch drivers between the input switches and gm1, and auto-zero drivers between the
+  auto-zero switches and the loads: clock wires crossed the gm1 gate and the preamplifier
+  outputs (1.3 and 1.4 fF from SHTX and OPENED to OUTP alone), and every corner gave 2 wrong
+  decisions.
+- The equaliser drivers at W 8 for the shorter lines: at ss_hot the outputs no longer
+  recovered from a low full-scale sample, and the 5 mV sample after it read wrong. The
+  equaliser drivers keep their widths.
+- The auto-zero gate fed by CKN over a long line: the strobe came 0.15 ns later. The gate
+  now has its own inverter from CCLK (CKNA).
+- Auto-zero and equalise drivers between the follower and the latch: AZ coupled 5.1 fF to
+  VBN, which all seven slices share, so every auto-zero edge pulled the gm1 tail down and
+  the extracted preamplifier's output at the strobe fell by about half at ss_hot. A free
+  column beside the bias risers cut that to 0.6 fF, but the equalise chain then coupled
+  1.7 to 2.3 fF into LINP and LINN while the latch decided, and ff_hot gave 2 wrong
+  decisions. Nothing that switches after the strobe may lie between the preamplifier
+  outputs and the latch.
+
+Putting the auto-zero drivers at the foot with the switch drivers kept the analog nets
+clean but needed long lines for AZ, EQ and the strobe signals; the deck above put it at
+about 0.6 mW more than the chosen placement, too close to the limit.

@@ -33,36 +33,42 @@ The figures below come from one `signoff run signoff/ravslice.toml` of this rele
 design, with the slice simulated from its leaves' xschem netlists, the control as the
 kit's cells, and every conversion, level and overdrive run at the code that its own trim
 returned (code 1 at every corner). The `slice_decision` row comes from
-`signoff run signoff/slice.toml` on the drawn and extracted slice. CI repeats both runs
-and prints the same figures. Rows that are missed stand in `signoff/pending` with their
-reasons, except `power`, which was met in the first release and now fails CI.
+`signoff run signoff/slice.toml` on the drawn and extracted slice. Both runs were made on
+this release's design, with the phase drivers beside their switches; the first ended
+SIGNOFF OPEN and the second SIGNOFF PASS. Rows that are missed stand in `signoff/pending`
+with their reasons.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function_tt | 0 wrong codes | 0 | | | | met |
-| function | 0 wrong codes | 0 | 5 | 4 | 0 | missed |
-| levels | 7 mV or less | 2.06 | 1.69 | 2.81 | 4.31 | met |
-| offset_sigma | 2.5 mV or less, 40 seeds | 0.91 | 1.33 | 1.83 | | met |
-| overdrive | 0 wrong decisions | 0 | 2 | 0 | 0 | missed |
-| wakeup | 50 ns or less | 38.0 | 38.3 | 38.2 | 37.9 | met |
+| function | 0 wrong codes | 0 | 3 | 2 | 0 | missed |
+| levels | 7 mV or less | 1.69 | 6.19 | 2.06 | 3.56 | met |
+| offset_sigma | 2.5 mV or less, 40 seeds | 0.88 | 0.85 | 1.41 | | met |
+| overdrive | 0 wrong decisions | 0 | 3 | 0 | 0 | missed |
+| wakeup | 50 ns or less | 38.0 | 38.2 | 38.2 | 37.9 | met |
 | pd_current | 2 µA or less | 0.047 | 0.046 | 0.054 | 0.107 | met |
-| power | 12 mW or less | 12.99 | | | | missed, fails CI |
+| power | 12 mW or less | 11.93 | | | | met |
 | cmfb_phase_margin | 45 deg or more | 67.0 | 71.5 | 68.7 | 63.5 | met |
 | autozero_phase_margin | 45 deg or more | 69.6 | 71.7 | 77.6 | 76.8 | met |
-| startup | 50 ns or less | 12.45 | 16.73 | 13.63 | 9.89 | met |
+| startup | 50 ns or less | 12.40 | 16.74 | 13.67 | 9.89 | met |
 | sizing_crossover_low | 44 to 46 mV | 44.42 | | | | met (calculation) |
 | sizing_crossover_high | 79 to 81 mV | 80.00 | | | | met (calculation) |
 | slice_decision (drawn slice, extracted) | 0 wrong or late decisions | 0 | 0 | 0 | 0 | met |
-| overdrive_250 (stretch) | 0 wrong decisions | | 14 | 5 | | missed |
-| wakeup_25 (stretch) | 25 ns or less | 38.0 | 38.3 | 38.2 | 37.9 | missed |
+| overdrive_250 (stretch) | 0 wrong decisions | | 7 | 5 | | missed |
+| wakeup_25 (stretch) | 25 ns or less | 38.0 | 38.2 | 38.2 | 37.9 | missed |
 
 Levels are in mV from the ideal tap, phase margins in degrees, wake-up and start-up in
 ns, pd_current in µA and power in mW. The offset sigma is taken over the `vos_mv` values
 of the 40 seeds at each corner; `offset` runs at tt, ss_cold and ss_hot only. The
 overdrive errors count every wrong decision of every slice in the pattern; the 5 mV
-slice's own were 0 at every corner at 200 MS/s and 6 of the 14 at ss_cold and 250 MS/s.
+slice's own were 0 at every corner at both 200 and 250 MS/s.
 The model, logic and flow rows (model_levels, logic_bench, logic_reset and the five flow
 rows) are not built in this release and are listed as pending.
+
+Power is 0.6 % under its limit. The levels figure at ss_cold, 6.19 mV, is close to its
+limit: one slice's mean offset over the 40 seeds is +3.1 mV there, against -0.3 mV at tt
+and -0.5 mV at ss_hot (`offset` bench), and its cause is still open (design notes,
+"Wrong codes at ss_cold and ss_hot").
 
 The `startup` bench was also run once on two broken copies (`signoff sim` at tt, before
 the macro benches returned to the slice's schematic): with PD held high and with IREF
@@ -76,40 +82,48 @@ gm1 integrates VIN against its tap from the input switch closing, shortly after 
 rise, to the strobe, shortly after the CCLK fall. VIN must therefore be settled over that
 whole window. The control makes CCLK from CLK through its clock gate and a clkbuf_16, so
 the window, measured from the macro's CLK, moves with the corner. The table gives it from
-`make window` (the `window` bench, one slice of seven from the leaves' netlists, the
-control as the kit's cells, 200 MS/s, top code), run on this release's design.
+the `window` bench at the four corners, run as `make window` runs it (one slice of seven
+from the leaves' netlists with the extracted phase wiring, the control as the kit's
+cells, 200 MS/s, top code), on this release's design.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| CLK rise to input switch closing | 1.26 ns | 1.72 ns | 1.70 ns | 1.08 ns |
-| CLK fall to strobe | 0.84 ns | 1.17 ns | 1.12 ns | 0.72 ns |
-| CCLK fall to strobe | 0.32 ns | 0.45 ns | 0.41 ns | 0.30 ns |
-| input switch closing to strobe | 2.08 ns | 1.95 ns | 1.93 ns | 2.14 ns |
-| non-overlap, tap to input switch | 230 ps | 300 ps | 298 ps | 222 ps |
-| non-overlap, input to tap switch | 226 ps | 303 ps | 289 ps | 218 ps |
-| equalise | 0.36 ns | 0.47 ns | 0.47 ns | 0.28 ns |
-| auto-zero | 1.64 ns | 1.32 ns | 1.39 ns | 1.78 ns |
+| CLK rise to input switch closing | 1.51 ns | 2.17 ns | 2.02 ns | 1.29 ns |
+| CLK fall to strobe | 1.06 ns | 1.48 ns | 1.47 ns | 0.87 ns |
+| CCLK fall to strobe | 0.34 ns | 0.51 ns | 0.46 ns | 0.29 ns |
+| CCLK fall to input switch opening | 0.64 ns | 0.92 ns | 0.86 ns | 0.56 ns |
+| input switch closing to strobe | 2.05 ns | 1.81 ns | 1.95 ns | 2.09 ns |
+| non-overlap, tap to input switch | 202 ps | 264 ps | 261 ps | 198 ps |
+| non-overlap, input to tap switch | 200 ps | 267 ps | 254 ps | 199 ps |
+| equalise | 0.34 ns | 0.45 ns | 0.46 ns | 0.26 ns |
+| auto-zero | 1.71 ns | 1.52 ns | 1.41 ns | 1.87 ns |
 
 The bench fails when an edge is missing, when the two switch pairs overlap or leave less
 than 80 ps between them, when the input switch is closed across the CCLK fall or the
 strobe comes before it, when the amplify phase is shorter than 1.5 ns, or when
 equalisation and auto-zero come out of order. Every figure above is judged and passed.
 
-Note that the `conv` bench changes VIN 1 ns after the CLK fall, which is before the
-strobe at ss_cold and ss_hot. The wrong codes at those corners fit that, as the design
-notes describe. The core benches (`levels`, `overdrive`, `offset` and the trim) drive
-CCLK from CLK through one clkbuf_16 without the control's clock gate. Their strobe should
-therefore come before the input changes, but their window was not measured.
+The benches change VIN 1 ns or more after the CCLK fall, inside auto-zero. `conv` and
+`power` change it 2.2 ns after the CLK fall, and `conv` prints the gap that it sees
+(1.12 to 1.65 ns after the CCLK fall over the four corners in the run above) and fails
+below 0.9 ns. The core benches (`levels`, `overdrive`, `offset` and the trim) drive CCLK
+from their clock through one clkbuf_16 without the control's clock gate and change VIN
+1.7 ns after their clock falls; their own gap was not measured. `slice_decision` changes
+VIN 1.2 ns after its clock falls, sooner after the strobe than the other benches.
 
 ## The drawn slice
 
-![The drawn slice, rotated: input switches on the left, phase drivers on the right](doc/slice_layout.png)
+![The drawn slice, rotated: input and tap switch drivers at the left end, then the input switches; auto-zero, equalise and strobe drivers at the right end](doc/slice_layout.png)
 
 `layout/slice.tcl` draws one slice in Magic from the kit's device generators and wires it
 from the connectivity of the slice's LVS netlist, so a change of a leaf schematic is drawn
 again by `make all`. The floorplan is one column from the input switches through the gm1
 and gm2 pairs, the hold capacitors, the loads, the CMFB, the follower and the latch to the
-phase drivers. The gm1 and gm2 pairs are common-centroid with dummies at both ends, the
+phase drivers. The drivers of the input and tap switches sit below the input switches,
+at the foot of the column, so that their lines stay short; the equalise, auto-zero and
+strobe drivers sit above the latch, so that nothing that switches after the strobe lies
+between the preamplifier's outputs and the latch (design notes, "Active power over its
+limit after the phase wiring"). The gm1 and gm2 pairs are common-centroid with dummies at both ends, the
 two hold capacitors sit side by side, and the PMOS loads are interdigitated. VIN, VREF,
 CCLK, PD, VBN, VBP, VBC, Q and the supplies are labelled on metal at the slice's edges,
 so seven slices abut at one pitch. The plot is written by `make layout-snapshot`
@@ -122,7 +136,7 @@ so seven slices abut at one pitch. The plot is written by `make layout-snapshot`
 | DRC (KLayout deck of the kit) | pass |
 | LVS (netgen, against the leaves' LVS netlists) | pass |
 | extraction | wire capacitance only (parasitics "c") |
-| area | 19372 µm² (48.70 × 397.79 µm) |
+| area | 18933 µm² (47.10 × 401.99 µm) |
 | slice_decision, extracted, 4 corners | 0 wrong or late decisions at each |
 | planted circuit fault `latch_coupling_enable` | caught by `slice_decision` |
 | planted layout fault `slice_mim_via` | caught by LVS |
@@ -213,9 +227,11 @@ Other targets serve the design work and are not run by CI:
 
 ## Run time
 
-Time of each bench at tt in the sign-off run of the results above, on a machine with 8
-cores that ran one ngspice thread a simulation. Each figure is the wall time of one run
-while the other corners ran beside it, which is close to its CPU time.
+Time of each bench at tt in the sign-off run of the design before the phase drivers moved
+(the CI run of commit e715411), on a machine with 8 cores that ran one ngspice thread a
+simulation. Each figure is the wall time of one run while the other corners ran beside
+it, which is close to its CPU time. The run of the results above shared the machine with
+other simulations, so its times are not given here.
 
 | bench | runs at tt | time at tt | of which trim | corners |
 |---|---|---|---|---|
