@@ -87,7 +87,7 @@ set stop [expr {[edge_time $cycles] + 0.5 * $period}]
 # Stimulus: the input changes 1 ns or more after each CCLK fall, inside auto-zero, as the
 # sampling window asks. CCLK falls 0.6 to 1.0 ns after CLK through the control, and the input
 # switch opens up to 0.92 ns after the CCLK fall (window bench), so the input changes 2.2 ns
-# after the CLK fall; the next input switch closes 3.7 ns or more after it. PD edges are
+# after the CLK fall; the next input switch closes 3.7 ns or more after that fall. PD edges are
 # centred on their times.
 set inputDelay 2.2
 set changeTimes {}

@@ -35,7 +35,8 @@ kit's cells, and every conversion, level and overdrive run at the code that its 
 returned (code 1 at every corner). The `slice_decision` row comes from
 `signoff run signoff/slice.toml` on the drawn and extracted slice. Both runs were made on
 this release's design, with the phase drivers beside their switches; the first ended
-SIGNOFF OPEN and the second SIGNOFF PASS. Rows that are missed stand in `signoff/pending`
+SIGNOFF OPEN and the second SIGNOFF PASS. The CI run of commit d210ddf repeated both with
+the same verdicts and the same figures. Rows that are missed stand in `signoff/pending`
 with their reasons.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
@@ -151,8 +152,9 @@ all seven positions (before the output routing fix) gave an offset sigma of abou
 4.5 mV at tt, seven wrong decisions in the overdrive pattern at tt and level searches
 that left their brackets, and its `conv` runs passed their 30 minute limit at every
 corner. The outputs now couple 12 fF instead of 33 fF, and eight mismatch seeds on the
-extracted slice give 1.31 mV at tt (`signoff sim signoff/ravslice.toml offset --samples 8`
-with the slice listed by its layout). The remaining steps are in `signoff/pending`
+extracted slice gave 1.31 mV at tt (`signoff sim signoff/ravslice.toml offset --samples 8`
+with the slice listed by its layout), on the layout before the phase drivers moved; it was
+not run again on this layout. The remaining steps are in `signoff/pending`
 under `slice_layout`.
 
 
@@ -227,32 +229,30 @@ Other targets serve the design work and are not run by CI:
 
 ## Run time
 
-Time of each bench at tt in the sign-off run of the design before the phase drivers moved
-(the CI run of commit e715411), on a machine with 8 cores that ran one ngspice thread a
-simulation. Each figure is the wall time of one run while the other corners ran beside
-it, which is close to its CPU time. The run of the results above shared the machine with
-other simulations, so its times are not given here.
+Time of each bench at tt in the CI run of this release's design (`.ci/run` on a clean
+clone of commit d210ddf, with an empty HOME, on a machine with 8 cores that ran one ngspice
+thread a simulation), as the Tcl benches print it. Each figure is the wall time of one run
+while the other corners ran beside it, which is close to its CPU time. The plain decks
+(`pd`, `loops`, `slice_decision`) and `offset` print no time of their own.
 
 | bench | runs at tt | time at tt | of which trim | corners |
 |---|---|---|---|---|
-| conv | 1 | 26.1 min | 3.4 min | 4 |
-| levels | 1 | 11.8 min | 3.3 min | 4 |
-| overdrive | 1 | 6.6 min | 4.2 min | 4, and 2 at 250 MS/s |
-| offset | 40 seeds | 19 s a seed, 12.6 min | | 3 |
-| power | 1 | 8.4 min | | tt |
-| pd | 1 | 1.6 min | | 4 |
-| startup | 1 | 1.3 min | | 4 |
-| loops | 1 | 3 s | | 4 |
-| sizing | 1 | under 1 s | | none |
-| slice_decision (drawn slice) | 1 | about 2 min | | 4 |
+| conv | 1 | 17.7 min | 2.5 min | 4 |
+| levels | 1 | 8.9 min | 2.5 min | 4 |
+| overdrive | 1 | 4.4 min | 2.5 min | 4, and 2 at 250 MS/s |
+| power | 1 | 6.1 min | | tt |
+| startup | 1 | 1.1 min | | 4 |
+| offset | 40 seeds | not printed | | 3 |
+| pd, loops | 1 | not printed | | 4 |
+| sizing | 1 | not printed | | none |
+| slice_decision (drawn slice) | 1 | not printed | | 4 |
 
-The macro's sign-off run took 33 min 36 s of wall time and 228 CPU-minutes, and the
-slice's took 7 min 27 s and 18 CPU-minutes with its two planted faults. That is over the
-200 CPU-minutes that CI may use, and on a machine with 2 cores the run would take about
-2 hours. `.ci/run` on a clean clone with an empty HOME printed
-`ci: wall time 37 min 47 s, CPU time 240.8 min` on 8 cores. It ended with the macro's
-SIGNOFF FAIL, on the `power` row alone, and the slice's SIGNOFF PASS. The `window` and `preamp_memory` benches carry no row, so `signoff run`
-does not run them; `make window` and `make preamp-memory` do.
+`.ci/run` printed `ci: wall time 27 min 8 s, CPU time 182.8 min`, within the 200
+CPU-minutes that CI may use; on a machine with 2 cores that is at least 92 minutes. It ended
+with the macro's SIGNOFF OPEN and the slice's SIGNOFF PASS. The previous CI run, of
+commit e715411 before the phase drivers moved, printed 240.8 CPU-minutes. The `window`
+and `preamp_memory` benches carry no row, so `signoff run` does not run them;
+`make window` and `make preamp-memory` do.
 
 ## Folders
 
