@@ -353,7 +353,10 @@ the skew pair that clocks them, now sit below the input switches, and the equali
 auto-zero gates sit above the latch, beside the strobe gates. SMP, SMPB, SHT and SHTB fell
 from 64 to 78 fF to 27 to 31 fF, at the price of 81 fF of CCLK wire a slice (22 fF
 before), since CCLK now reaches both ends of the column. The input and tap switch drivers
-shrank from W 24 to W 12 and 16. The same deck as above gives 6.45 mW in the seven phase
+shrank from W 24 to W 12 and 16. Each phases net carries the total capacitance that Magic
+extracts on it (capacitance only, from a scratch copy of the layout script that labels
+every track so that internal nets keep their names), rounded to 1 fF; the script that did
+this is not part of the project. The same deck as above gives 6.45 mW in the seven phase
 generators, against 8.05 mW. The sign-off run of this release (``signoff run
 signoff/ravslice.toml``, slice schematic with the new wire loads) gives 11.93 mW at tt,
 0.6 % under the limit, so the margin is thin.
