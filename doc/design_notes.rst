@@ -384,3 +384,16 @@ scratch copies of the project, not kept):
 Putting the auto-zero drivers at the foot with the switch drivers kept the analog nets
 clean but needed long lines for AZ, EQ and the strobe signals; the deck above put it at
 about 0.6 mW more than the chosen placement, too close to the limit.
+
+Equalise pulse missing at ff, -40 C, 1.7 V
+------------------------------------------
+
+``make crossings`` on this release's design (doc/crossings.rst) found that at ff, -40 C
+and 1.7 V the ``window`` bench sees no equalise edge at all, and the overdrive pattern
+there makes 8 wrong decisions even at code 7. The same window run on the design of commit
+4f81019 fails the same way. The pulse is the gap between two delays of one chain, and
+the gate that forms it (M23) pulls up through two hvt PMOS in series. The likely cause is
+that this pull-up, at -40 C and 1.7 V, is slower than the three gates that end the pulse;
+no run has checked that yet. A wider M23 pull-up or a longer second delay is the fix to
+try, with the window bench at all corners and crossings after it. It is open, under
+``crossings`` in ``signoff/pending``.

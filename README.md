@@ -225,7 +225,7 @@ Other targets serve the design work and are not run by CI:
 | `make preamp-memory` | the preamplifier's switch and memory bench at the four corners |
 | `make layout` | draws the slice into `build/layout/slice.gds` (also part of `make all`) |
 | `make layout-snapshot` | writes `doc/slice_layout.png` from the drawn slice |
-| `make crossings` | the shortest benches at the crossings of supply, temperature and passives, from `crossings/crossings.toml` |
+| `make crossings` | the shortest benches at the crossings of supply, temperature and passives, from `crossings/crossings.toml`; figures in `doc/crossings.rst` |
 
 ## Run time
 
