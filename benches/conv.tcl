@@ -84,15 +84,11 @@ foreach phase {0.25 0.5 0.75} volts [list $below $above $below] k {1 4 7} {
 set cycles [llength $inputs]
 set stop [expr {[edge_time $cycles] + 0.5 * $period}]
 
-# Stimulus: the input changes 1 ns or more after each CCLK fall, inside auto-zero, as the
-# sampling window asks. CCLK falls 0.6 to 1.0 ns after CLK through the control, and the input
-# switch opens up to 0.92 ns after the CCLK fall (window bench), so the input changes 2.2 ns
-# after the CLK fall; the next input switch closes 3.7 ns or more after that fall. PD edges are
-# centred on their times.
-set inputDelay 2.2
+# Stimulus: the input changes the macro's input delay after each CLK fall (bench_common.tcl);
+# PD edges are centred on their times
 set changeTimes {}
 for {set n 0} {$n < $cycles} {incr n} {
-    lappend changeTimes [expr {[edge_time $n] - 0.5 * $period + $inputDelay}]
+    lappend changeTimes [expr {[edge_time $n] - 0.5 * $period + $macroInputDelay}]
 }
 set pdTimes {0}
 set pdValues [list $vdd]

@@ -13,11 +13,12 @@ set limit 50.0
 set stop 200.0
 set start [clock milliseconds]
 
-# Input swings across every tap each cycle, changing 2.2 ns after the falling clock edge,
-# which is 1 ns or more after the CCLK fall (see the conv bench)
+# Input swings across every tap each cycle, its 100 ps edges centred the macro's input delay
+# after each CLK fall (bench_common.tcl)
+set inputStart [expr {$firstEdge + 0.5 * $period + $macroInputDelay - $period - 0.05}]
 set deck [concat [deck_head "ravslice active power at the top bias code" 1] [reference_sources]]
 lappend deck \
-    "vin IN 0 pulse(0.82 0.98 1.65n 100p 100p 4.9n 10n)" \
+    "vin IN 0 pulse(0.82 0.98 [format %.4gn $inputStart] 100p 100p 4.9n 10n)" \
     "rin IN VIN 200" \
     "vclk CLKS 0 pulse(0 {vdd} 1.95n 100p 100p 2.4n 5n)" \
     "rclk CLKS CLK 50" \

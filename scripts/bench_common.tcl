@@ -14,6 +14,13 @@ proc setting {name {default {}}} {
     return $default
 }
 
+# Delay from a CLK fall of the whole macro to the input's change, in ns. The input must change
+# 1 ns or more after the CCLK fall, inside auto-zero, as the sampling window asks. CCLK
+# falls 0.6 to 1.0 ns after CLK through the control, and the input switch opens up to
+# 0.92 ns after the CCLK fall (window bench), so the input changes 2.2 ns after the CLK
+# fall; the next input switch closes 3.7 ns or more after that fall.
+set macroInputDelay 2.2
+
 # Ideal ladder taps in volts
 proc ideal_tap {k} {
     return [expr {0.82 + 0.02 * $k}]
