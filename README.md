@@ -124,7 +124,8 @@ phase drivers. The drivers of the input and tap switches sit below the input swi
 at the foot of the column, so that their lines stay short; the equalise, auto-zero and
 strobe drivers sit above the latch, so that nothing that switches after the strobe lies
 between the preamplifier's outputs and the latch (design notes, "Active power over its
-limit after the phase wiring"). The gm1 and gm2 pairs are common-centroid with dummies at both ends, the
+limit after the phase wiring"). The gm1 and gm2 pairs are common-centroid with dummies
+at both ends, the
 two hold capacitors sit side by side, and the PMOS loads are interdigitated. VIN, VREF,
 CCLK, PD, VBN, VBP, VBC, Q and the supplies are labelled on metal at the slice's edges,
 so seven slices abut at one pitch. The plot is written by `make layout-snapshot`
@@ -248,8 +249,8 @@ while the other corners ran beside it, which is close to its CPU time. The plain
 | slice_decision (drawn slice) | 1 | not printed | | 4 |
 
 `.ci/run` printed `ci: wall time 27 min 8 s, CPU time 182.8 min`, within the 200
-CPU-minutes that CI may use; on a machine with 2 cores that is at least 92 minutes. It ended
-with the macro's SIGNOFF OPEN and the slice's SIGNOFF PASS. The previous CI run, of
+CPU-minutes that CI may use; on a machine with 2 cores that is at least 92 minutes. It
+ended with the macro's SIGNOFF OPEN and the slice's SIGNOFF PASS. The previous CI run, of
 commit e715411 before the phase drivers moved, printed 240.8 CPU-minutes. The `window`
 and `preamp_memory` benches carry no row, so `signoff run` does not run them;
 `make window` and `make preamp-memory` do.
