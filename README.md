@@ -251,7 +251,9 @@ while the other corners ran beside it, which is close to its CPU time. The plain
 `.ci/run` printed `ci: wall time 27 min 8 s, CPU time 182.8 min`, within the 200
 CPU-minutes that CI may use; on a machine with 2 cores that is at least 92 minutes. It
 ended with the macro's SIGNOFF OPEN and the slice's SIGNOFF PASS. The previous CI run, of
-commit e715411 before the phase drivers moved, printed 240.8 CPU-minutes. The `window`
+commit e715411 before the phase drivers moved, printed 240.8 CPU-minutes. A later CI run,
+of commit 95dbc97 (the same decks, one constant moved), printed
+`ci: wall time 27 min 41 s, CPU time 188.0 min` with the same verdicts and figures. The `window`
 and `preamp_memory` benches carry no row, so `signoff run` does not run them;
 `make window` and `make preamp-memory` do.
 
