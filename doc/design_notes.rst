@@ -388,12 +388,21 @@ about 0.6 mW more than the chosen placement, too close to the limit.
 Equalise pulse missing at ff, -40 C, 1.7 V
 ------------------------------------------
 
-``make crossings`` on this release's design (doc/crossings.rst) found that at ff, -40 C
-and 1.7 V the ``window`` bench sees no equalise edge at all, and the overdrive pattern
-there makes 8 wrong decisions even at code 7. The same window run on the design of commit
-4f81019 fails the same way. The pulse is the gap between two delays of one chain, and
-the gate that forms it (M23) pulls up through two hvt PMOS in series. The likely cause is
-that this pull-up, at -40 C and 1.7 V, is slower than the three gates that end the pulse;
-no run has checked that yet. A wider M23 pull-up or a longer second delay is the fix to
-try, with the window bench at all corners and crossings after it. It is open, under
-``crossings`` in ``signoff/pending``.
+``make crossings`` on the design of commit 9083b6a (doc/crossings.rst) found that at ff,
+-40 C and 1.7 V the ``window`` bench sees no equalise edge at all, and the overdrive
+pattern there makes 8 wrong decisions even at code 7. The same window run on the design
+of commit 4f81019 fails the same way. The pulse on EQX is the gap between two delays of
+one chain, and the gate that forms it (M23) pulls up through two hvt PMOS in series. A
+scratch copy of the window deck with EQX probed showed EQX peaking at 1.12 V there, so
+the inverter after it, with its W 12 PMOS, never switched and EQ reached only 0.2 V.
+
+M23's pull-up at W 12 made the pulse form (0.38 ns at that crossing), but the wider gates
+raised the active power at tt to 11.997 mW, against 12 mW. The fix takes M23's pull-up to
+W 10 and the PMOS of the inverter after it from W 12 to W 8, which lowers the load that
+EQX must lift. The ``window`` bench then gives an equalise pulse of 0.48 ns at ff, -40 C,
+1.7 V and 0.43, 0.59, 0.57 and 0.39 ns at tt, ss_cold, ss_hot and ff_hot (0.34 to
+0.46 ns before), and auto-zero keeps 1.70, 1.50, 1.39 and 1.86 ns there. The gap from
+the end of the equalise to auto-zero fell to 53 ps at ff_hot and 49 ps at ff, -40 C,
+1.7 V. ``power`` gives 11.93 mW at tt, as before, and the overdrive pattern at ff, -40 C,
+1.7 V makes no wrong decision at 200 or 250 MS/s. Each figure is from ``signoff sim`` of
+one bench at one corner on the slice schematic.

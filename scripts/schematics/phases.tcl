@@ -124,9 +124,11 @@ sch::newRow
 # Form the equalise pulse
 fet n M23na 0.84 0.15 EQX DECIDEDB VSS "high between the two delays"
 fet n M23nb 0.84 0.15 EQX EQUALED VSS "pull-down of M23pb"
-fet p M23pa 8.0 0.15 STACK23 DECIDEDB VDD "series pair of M23pb, drives M24"
-fet p M23pb 8.0 0.15 EQX EQUALED STACK23 "pull-up of M23nb"
-inv 24 EQX EQB 4.0 12.0 "PMOS opens the W 18 equalising PMOS"
+fet p M23pa 10.0 0.15 STACK23 DECIDEDB VDD "series pair of M23pb; at W 8 the pulse
+never formed at ff, -40 C, 1.7 V"
+fet p M23pb 10.0 0.15 EQX EQUALED STACK23 "pull-up of M23nb"
+inv 24 EQX EQB 4.0 8.0 "PMOS ends the equalise; narrow, so that
+EQX rises through the series pair in time"
 sch::newRow
 inv 25 EQB EQ 3.0 10.0 "drives the equalising NMOS"
 sch::newRow

@@ -96,8 +96,8 @@ cells, 200 MS/s, top code), on this release's design.
 | input switch closing to strobe | 2.05 ns | 1.81 ns | 1.95 ns | 2.09 ns |
 | non-overlap, tap to input switch | 202 ps | 264 ps | 261 ps | 198 ps |
 | non-overlap, input to tap switch | 200 ps | 267 ps | 254 ps | 199 ps |
-| equalise | 0.34 ns | 0.45 ns | 0.46 ns | 0.26 ns |
-| auto-zero | 1.71 ns | 1.52 ns | 1.41 ns | 1.87 ns |
+| equalise | 0.43 ns | 0.59 ns | 0.57 ns | 0.39 ns |
+| auto-zero | 1.70 ns | 1.50 ns | 1.39 ns | 1.86 ns |
 
 The bench fails when an edge is missing, when the two switch pairs overlap or leave less
 than 80 ps between them, when the input switch is closed across the CCLK fall or the
