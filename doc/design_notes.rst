@@ -385,6 +385,41 @@ Putting the auto-zero drivers at the foot with the switch drivers kept the analo
 clean but needed long lines for AZ, EQ and the strobe signals; the deck above put it at
 about 0.6 mW more than the chosen placement, too close to the limit.
 
+Extracted offset limited by the preamplifier's settling
+-------------------------------------------------------
+
+The eight-seed figure of 1.31 mV on the extracted slice (see "Preamplifier outputs routed
+side by side") was a lucky draw. With 24 seeds at tt (``signoff sim`` of ``offset`` with
+``--samples 24`` and the slice listed by its layout), the same layout of commit 2f4647d
+gives 3.26 mV, the layout of commit 9083b6a gives 2.35 mV and that of the equalise fix
+below gives 3.49 mV, against 0.88 mV over 40 seeds on the schematic. The extracted
+device order changes with every layout change, so each seed draws a different mismatch
+on each layout, and 24 samples cannot tell the three figures apart with confidence.
+At ss_hot two of 24 extracted samples left the slice undecided at the read time.
+
+Scratch decks built on the extracted netlist of commit 9083b6a (not kept in the
+project) show where the offset comes from. With every extracted capacitor removed, the
+eight seeds give offsets below 1.1 mV; with only those on OUTP and OUTN removed, two of
+the three largest fall below 0.4 mV. Probing one seed shows the auto-zero loop still
+moving when auto-zero ends: one hold node lags its output by 2.3 mV while 0.39 uA still
+charges it. The equalise pulse sets the outputs to zero difference just before
+auto-zero, so closing the auto-zero switches shares the hold charge with the outputs,
+and the loop (about 0.25 mS of gm2 into roughly 100 fF of hold node and 150 fF of
+output) does not recover in 1.4 to 1.7 ns. The same eight seeds give 2.71 mV with the
+bench's 5 ns clock, 1.92 mV with the low phase 1 ns longer and 1.36 mV with a 7 ns
+period, so both auto-zero and the amplify phase are short for the drawn outputs. Each
+output carries about 60 fF of wire (12 fF of it to the other output) besides roughly
+90 fF of device capacitance, a figure estimated from the device sizes and not simulated,
+of which the W 30 loads, the W 18 equaliser and the W 24 followers are the largest.
+Against 2.71 mV, doubling gm2's width gave 2.31 mV and a 4 x 4 um hold capacitor
+2.41 mV on the same seeds. On the extraction of the equalise fix, delaying the equalise
+by narrowing M17n from W 2.5 to W 0.8 moved every seed by about 0.5 mV and left the
+eight-seed spread at 2.35 mV.
+
+The fix needs faster settling on the drawn outputs: shorter output wiring, less device
+capacitance on the outputs, or more gm2 current within the power limit. It is open, under
+``slice_layout`` in ``signoff/pending``.
+
 Equalise pulse missing at ff, -40 C, 1.7 V
 ------------------------------------------
 

@@ -152,11 +152,14 @@ The extracted slice is not yet used by the macro's benches. A sign-off run with 
 all seven positions (before the output routing fix) gave an offset sigma of about
 4.5 mV at tt, seven wrong decisions in the overdrive pattern at tt and level searches
 that left their brackets, and its `conv` runs passed their 30 minute limit at every
-corner. The outputs now couple 12 fF instead of 33 fF, and eight mismatch seeds on the
-extracted slice gave 1.31 mV at tt (`signoff sim signoff/ravslice.toml offset --samples 8`
-with the slice listed by its layout), on the layout before the phase drivers moved; it was
-not run again on this layout. The remaining steps are in `signoff/pending`
-under `slice_layout`.
+corner. After the output routing fix, 24 mismatch seeds on the extracted slice at tt
+(`signoff sim signoff/ravslice.toml offset --samples 24` with the slice listed by its
+layout) give 3.49 mV on this layout and 2.35 mV on the layout before the equalise fix,
+against the 2.5 mV limit and 0.88 mV on the schematic. The preamplifier's auto-zero and
+amplify phases do not settle with the drawn output wiring (design notes, "Extracted offset
+limited by the preamplifier's settling"). The `overdrive` bench on the extraction of the layout before the equalise fix gave 0
+wrong decisions at tt, and took 386 s against 264 s on the schematic.
+The remaining steps are in `signoff/pending` under `slice_layout`.
 
 
 ## Trim
