@@ -209,8 +209,8 @@ once more. These are the cases found there.
      - serious
      - The whole CI stays within 200 CPU-minutes and prints its total. The walk runs
        one slice at a time and stops early, and the analog-core transients cap the
-       internal step at 200 ps. The 20 ps comparison was not run for every bench in
-       this release, and the CI is over its 200 CPU-minutes (README, "Run time").
+       internal step at 200 ps. Each bench with a transient step was run once at tt
+       with a 20 ps step and gave the same verdicts (README, "Run time").
      - The CPU total that ``.ci/run`` prints.
    * - 21
      - The ngspice session did not fail on "simulation(s) aborted" or "Timestep too

@@ -260,6 +260,26 @@ of commit 95dbc97 (the same decks, one constant moved), printed
 and `preamp_memory` benches carry no row, so `signoff run` does not run them;
 `make window` and `make preamp-memory` do.
 
+The transients of `conv`, `levels`, `overdrive`, `offset`, the trim, `power` and `startup`
+take a 200 ps step, which also caps ngspice's internal step, and leave the latch and
+phase edges to the step control. Each of these benches was run once at tt with a 20 ps
+step beside the same run at 200 ps (`signoff sim` of each bench on the design of commit
+06b01a5, slice schematic, the step changed in a scratch copy). The two sets ran at the
+same time on 8 cores with other simulations, so their times are not compared here.
+
+| bench | 200 ps step | 20 ps step |
+|---|---|---|
+| conv | 0 wrong codes, valid 38.007 ns after PD | 0 wrong codes, 38.009 ns |
+| levels | worst 1.69 mV (tap 4) | worst 1.31 mV (tap 3), one search non-monotone |
+| overdrive, 200 and 250 MS/s | 0 and 0 wrong decisions | 0 and 0 |
+| power | 11.931 mW | 11.947 mW |
+| startup | 12.40 ns | 12.25 ns |
+| offset, 8 seeds | 1.20 mV | 1.23 mV |
+
+Every level moved by 0.38 mV or less and every verdict is the same. `window` already
+takes 20 ps, and `slice_decision` was compared once on the drawn slice (its deck says
+so); `pd`, `loops` and `sizing` take no transient step.
+
 ## Folders
 
 | folder | contents |
