@@ -337,6 +337,12 @@ against -0.3 mV at tt, and ``levels`` gives 6.19 mV at ss_cold. A systematic off
 ss_cold and a residue of the previous sample together exceed the 5 mV step there; their
 cause is not yet found.
 
+After the equalise fix below (M23 and the inverter after it resized), the CI run of
+commit 670973b gives 3 wrong codes at ss_cold and 1 at ss_hot in ``conv`` (codes 1, 4 and 6 read as 0, 3
+and 7 at ss_cold, as named above, and 6 read as 7 at ss_hot), and 1 wrong decision in the
+``overdrive`` pattern at ss_cold, of slice 7 with the input 15 mV below its tap. The mean
+offset at ss_cold is +2.9 mV over the 40 seeds of that run.
+
 Active power over its limit after the phase wiring
 --------------------------------------------------
 

@@ -29,23 +29,21 @@ sky130_fd_sc_hd and simulated as the kit's cells.
 
 ## Results
 
-The figures below come from one `signoff run signoff/ravslice.toml` of this release's
-design, with the slice simulated from its leaves' xschem netlists, the control as the
-kit's cells, and every conversion, level and overdrive run at the code that its own trim
-returned (code 1 at every corner). The `slice_decision` row comes from
-`signoff run signoff/slice.toml` on the drawn and extracted slice. Both runs were made on
-this release's design, with the phase drivers beside their switches; the first ended
-SIGNOFF OPEN and the second SIGNOFF PASS. The CI run of commit d210ddf repeated both with
-the same verdicts and the same figures. Rows that are missed stand in `signoff/pending`
-with their reasons.
+The figures below come from the `signoff run signoff/ravslice.toml` that `.ci/run` made on
+a clean clone of commit 670973b, with the slice simulated from its leaves' xschem
+netlists, the control as the kit's cells, and every conversion, level and overdrive run
+at the code that its own trim returned (code 1 at every corner). The `slice_decision`
+row comes from the `signoff run signoff/slice.toml` of the same CI run, on the drawn and
+extracted slice. The first ended SIGNOFF OPEN and the second SIGNOFF PASS. Rows that are
+missed stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function_tt | 0 wrong codes | 0 | | | | met |
-| function | 0 wrong codes | 0 | 3 | 2 | 0 | missed |
+| function | 0 wrong codes | 0 | 3 | 1 | 0 | missed |
 | levels | 7 mV or less | 1.69 | 6.19 | 2.06 | 3.56 | met |
-| offset_sigma | 2.5 mV or less, 40 seeds | 0.88 | 0.85 | 1.41 | | met |
-| overdrive | 0 wrong decisions | 0 | 3 | 0 | 0 | missed |
+| offset_sigma | 2.5 mV or less, 40 seeds | 0.88 | 0.88 | 1.42 | | met |
+| overdrive | 0 wrong decisions | 0 | 1 | 0 | 0 | missed |
 | wakeup | 50 ns or less | 38.0 | 38.2 | 38.2 | 37.9 | met |
 | pd_current | 2 µA or less | 0.047 | 0.046 | 0.054 | 0.107 | met |
 | power | 12 mW or less | 11.93 | | | | met |
@@ -55,7 +53,7 @@ with their reasons.
 | sizing_crossover_low | 44 to 46 mV | 44.42 | | | | met (calculation) |
 | sizing_crossover_high | 79 to 81 mV | 80.00 | | | | met (calculation) |
 | slice_decision (drawn slice, extracted) | 0 wrong or late decisions | 0 | 0 | 0 | 0 | met |
-| overdrive_250 (stretch) | 0 wrong decisions | | 7 | 5 | | missed |
+| overdrive_250 (stretch) | 0 wrong decisions | | 7 | 2 | | missed |
 | wakeup_25 (stretch) | 25 ns or less | 38.0 | 38.2 | 38.2 | 37.9 | missed |
 
 Levels are in mV from the ideal tap, phase margins in degrees, wake-up and start-up in
@@ -67,8 +65,8 @@ The model, logic and flow rows (model_levels, logic_bench, logic_reset and the f
 rows) are not built in this release and are listed as pending.
 
 Power is 0.6 % under its limit. The levels figure at ss_cold, 6.19 mV, is close to its
-limit: one slice's mean offset over the 40 seeds is +3.1 mV there, against -0.3 mV at tt
-and -0.5 mV at ss_hot (`offset` bench), and its cause is still open (design notes,
+limit: one slice's mean offset over the 40 seeds is +2.9 mV there, against -0.3 mV at tt
+and -1.0 mV at ss_hot (`offset` bench in the same run), and its cause is still open (design notes,
 "Wrong codes at ss_cold and ss_hot").
 
 The `startup` bench was also run once on two broken copies (`signoff sim` at tt, before
@@ -256,7 +254,10 @@ CPU-minutes that CI may use; on a machine with 2 cores that is at least 92 minut
 ended with the macro's SIGNOFF OPEN and the slice's SIGNOFF PASS. The previous CI run, of
 commit e715411 before the phase drivers moved, printed 240.8 CPU-minutes. A later CI run,
 of commit 95dbc97 (the same decks, one constant moved), printed
-`ci: wall time 27 min 41 s, CPU time 188.0 min` with the same verdicts and figures. The `window`
+`ci: wall time 27 min 41 s, CPU time 188.0 min` with the same verdicts and figures. The CI
+run of commit 670973b, after the equalise fix, printed `ci: wall time 29 min 21 s, CPU time
+171.9 min` on the same machine while other simulations shared it, with the same verdicts
+and the figures of the results table. The `window`
 and `preamp_memory` benches carry no row, so `signoff run` does not run them;
 `make window` and `make preamp-memory` do.
 
