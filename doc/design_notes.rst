@@ -423,8 +423,43 @@ by narrowing M17n from W 2.5 to W 0.8 moved every seed by about 0.5 mV and left 
 eight-seed spread at 2.35 mV.
 
 The fix needs faster settling on the drawn outputs: shorter output wiring, less device
-capacitance on the outputs, or more gm2 current within the power limit. It is open, under
+capacitance on the outputs, or more gm2 current within the power limit. The first step,
+the shorter output wiring below, is not enough on its own, and the item stays open under
 ``slice_layout`` in ``signoff/pending``.
+
+Output wiring shortened
+-----------------------
+
+The hold and CMFB capacitor rows were drawn from the slice's left edge and blocked every
+riser column over the preamplifier, so the output risers ran at x = 19 to 22 um and each
+of the 14 output tracks crossed the whole preamplifier. The capacitor rows now start at
+x = 11 um, the output and hold risers take the column that adds the least track beyond
+each channel's pins (x = 2.1 and 5.3 um), the fingers of every device on an output turn
+so that abutting fingers share a net and never face the other output, and metal1 covers
+only the lowest fifth of an output contact, with li1 carrying the rest. The li1 adds an
+estimated 60 ohm to each contact of a 3 um finger, which the capacitance-only extraction
+does not see. The extraction gives 41.8 and 39.0 fF on the outputs (60.5 and 58.3 fF
+before), 9.95 fF between them (12.0), and 16.1 and 15.9 fF on the hold nodes (27.2 and
+24.4). The slice shrank from 18933 to 18612 um2.
+
+On the layout before the equalise fix, 96 seeds at tt on the extraction gave an offset
+sigma of 2.34 mV against 2.67 mV for the old wiring, and the nominal offset moved from 0.69
+to 0.26 mV at tt and from 0.95 to 0.40 mV at ss_cold. On this release's layout, with the
+equalise fix, 96 seeds give 2.55 mV, still over the 2.5 mV limit. The gain is smaller than
+the cut in capacitance,
+which fits a loop that the 72 fF hold capacitor and the devices on the outputs still slow.
+
+Three tighter floorplans reached 37 to 40 fF an output (hold capacitors below the
+cascodes, the auto-zero NMOS row merged into the gm2 row, the CMFB resistors above the
+follower), but each moved the nominal offset by 1 to 5 mV, more at ss_cold, and one made
+2 wrong decisions in ``slice_decision`` at ss_cold. Probe capacitors added to a scratch
+copy of the extracted netlist showed why: 2 fF from the gm1 gate to SMP moves the offset
+by -4.9 mV, 2.9 fF from VREF to SMP by -1.1 mV and a 2.4 fF asymmetry from the latch's
+DECP and DECN to HOLDN by -0.9 mV, against about 0.5 mV for 10 fF of output or hold
+coupling. A moved riser column beside VREF, the gm1 gate or the latch's decision nodes
+costs more than the output wiring saves, so every layout change must be checked for the
+nominal offset at tt and ss_cold. Wider output riser clearances (4 to 6 columns) took
+only about 1 fF more off the coupling and moved the offset by 1.4 to 3.6 mV.
 
 Equalise pulse missing at ff, -40 C, 1.7 V
 ------------------------------------------

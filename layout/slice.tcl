@@ -56,6 +56,20 @@ set row_width 56
 set tap_spacing 10
 set long_riser 30
 
+# Capacitor rows start right of the preamplifier's pins. Drawn from the
+# left edge, the hold and CMFB capacitors blocked every column over the
+# preamplifier's pins, so the output risers ran right of them and each
+# output track crossed the whole preamplifier.
+set capacitor_left 11
+
+# Metal1 covers only the lowest fifth of a drain or source contact on a
+# preamplifier output, where its via lands, and li1 carries the rest. The
+# full strap facing its neighbour across the gate put about 2 fF between
+# the outputs in the equaliser and clamp fingers. The li1 adds roughly
+# 60 ohm to each contact of a 3 um finger, under a tenth of the equaliser's
+# on-resistance, and a capacitance-only extraction does not see it.
+set output_strap +20
+
 # Read the subcircuits of a SPICE file
 proc read_subckts {path} {
     set handle [open $path]
@@ -231,7 +245,8 @@ proc make_finger {model params} {
         set w [dict get $params w]
         set l [dict get $params l]
         set cell [magic::gencell_makecell sky130::$model \
-            w $w l $l nf 1 guard 0 topc 1 botc 0]
+            w $w l $l nf 1 guard 0 topc 1 botc 0 \
+            viadrn [dict get $params left] viasrc [dict get $params right]]
         set box [cell_bbox $cell]
         set kind [string index [device_kind $model] 0]
         set diffusion [layer_bbox $cell ${kind}diff]
@@ -329,16 +344,86 @@ proc finger_params {name} {
     return [dict create w [grid $w] l $l]
 }
 
-# Swap drain and source on every other finger of a switch between the two
-# preamplifier outputs, so that neighbouring fingers face each other with
-# the same output
-proc is_output_switch {nets} {
-    return [expr {[lsort [list [lindex $nets 0] [lindex $nets 2]]] eq {OUTN OUTP}}]
+# Swap drain and source on the fingers of devices on the preamplifier
+# outputs wherever that lets abutting fingers face each other with the same
+# net, and never with the other output. In the loads this pairs the drains
+# of each device and its sources, which took 2.5 to 3.7 fF of VDD off the
+# outputs. An output facing another net costs 1, facing the other output 4.
+proc facing_cost {left right} {
+    set outputs {OUTN OUTP}
+    if {$left eq $right} {return 0}
+    if {$left in $outputs && $right in $outputs} {return 4}
+    if {$left in $outputs || $right in $outputs} {return 1}
+    return 0
+}
+
+proc finger_turns {items bulk} {
+    global devices
+    set outputs {OUTN OUTP}
+
+    # List the turns open to each finger
+    set choices {}
+    foreach item $items {
+        lassign $item name dummy
+        set nets [dict get $devices $name nets]
+        set drain [lindex $nets 0]
+        set source [lindex $nets 2]
+        if {$dummy} {
+            lappend choices [list [list $bulk $bulk 0]]
+        } elseif {$drain in $outputs || $source in $outputs} {
+            lappend choices [list [list $drain $source 0] [list $source $drain 1]]
+        } else {
+            lappend choices [list [list $drain $source 0]]
+        }
+    }
+
+    # Find the cheapest way to each turn of each finger from the left
+    set states [list [list $bulk 0 0]]
+    set table {}
+    foreach options $choices {
+        set next {}
+        foreach option $options {
+            lassign $option left right
+            set best ""
+            set index 0
+            foreach state $states {
+                lassign $state end cost
+                set total [expr {$cost + [facing_cost $end $left]}]
+                if {$best eq "" || $total < $best} {
+                    set best $total
+                    set from $index
+                }
+                incr index
+            }
+            lappend next [list $right $best $from]
+        }
+        lappend table $next
+        set states $next
+    }
+
+    # Close the row on its bulk and walk back
+    set best ""
+    set index 0
+    foreach state $states {
+        lassign $state end cost
+        set total [expr {$cost + [facing_cost $end $bulk]}]
+        if {$best eq "" || $total < $best} {
+            set best $total
+            set pick $index
+        }
+        incr index
+    }
+    set turns {}
+    for {set k [expr {[llength $choices] - 1}]} {$k >= 0} {incr k -1} {
+        set turns [linsert $turns 0 [lindex $choices $k $pick 2]]
+        set pick [lindex $table $k $pick 2]
+    }
+    return $turns
 }
 
 # Place one row at y = 0 and collect its pins
 proc place_row {items} {
-    global devices edge_margin tap_spacing
+    global devices edge_margin tap_spacing capacitor_left output_strap
     set x $edge_margin
     set cells {}
     set pins {}
@@ -346,14 +431,17 @@ proc place_row {items} {
     set taps {}
     set previous ""
     set polarity [device_kind [dict get $devices [lindex $items 0 0] model]]
+    if {$polarity eq "c"} {set x $capacitor_left}
+    set left $x
     set bulk ""
+    set turns {}
     if {$polarity in {n p}} {
         set bulk [lindex [dict get $devices [lindex $items 0 0] nets] end]
+        set turns [finger_turns $items $bulk]
         set items [concat tap $items tap]
     }
     set last_tap $x
-    set previous_name ""
-    set flipped 0
+    set finger 0
     foreach item $items {
         if {$item eq "tap" || ($polarity in {n p} && $x - $last_tap > $tap_spacing)} {
             set x [expr {$x + 0.5}]
@@ -370,7 +458,23 @@ proc place_row {items} {
         if {[device_kind $model] ne $polarity} {
             error "the row of $name mixes device kinds"
         }
-        lassign [make_finger $model [finger_params $name]] cell box finger_pins finger_stubs
+
+        # Turn the finger
+        set nets [dict get $device nets]
+        if {[lindex $turns $finger] == 1} {
+            set nets [lreplace $nets 0 2 [lindex $nets 2] [lindex $nets 1] [lindex $nets 0]]
+        }
+
+        # Shorten the straps on output contacts
+        set params [finger_params $name]
+        if {$polarity in {n p}} {
+            foreach side {left right} terminal {0 2} {
+                set strap 100
+                if {!$dummy && [lindex $nets $terminal] in {OUTN OUTP}} {set strap $output_strap}
+                dict set params $side $strap
+            }
+        }
+        lassign [make_finger $model $params] cell box finger_pins finger_stubs
         if {$previous ne "" && $previous ne $model} {
             set x [expr {$x + 1.0}]
         }
@@ -378,16 +482,6 @@ proc place_row {items} {
         set origin_x [grid [expr {$x - [lindex $box 0]}]]
         set origin_y [grid [expr {-[lindex $box 1]}]]
         lappend cells [list $cell $origin_x $origin_y $box]
-        set nets [dict get $device nets]
-        if {[is_output_switch $nets] && $name eq $previous_name} {
-            set flipped [expr {!$flipped}]
-        } else {
-            set flipped 0
-        }
-        set previous_name $name
-        if {$flipped} {
-            set nets [lreplace $nets 0 2 [lindex $nets 2] [lindex $nets 1] [lindex $nets 0]]
-        }
         foreach pin $finger_pins {
             lassign $pin terminal layer px py side
             if {$dummy} {
@@ -397,6 +491,7 @@ proc place_row {items} {
             }
             lappend pins [list $net $layer [expr {$origin_x + $px}] [expr {$origin_y + $py}] $side]
         }
+        incr finger
         foreach stub $finger_stubs {
             lassign $stub x1 y1 x2 y2
             lappend stubs [list [expr {$origin_x + $x1}] [expr {$origin_y + $y1}] \
@@ -422,7 +517,7 @@ proc place_row {items} {
         set high [expr {max($high, [lindex $pin 3] + 0.25)}]
     }
     return [dict create polarity $polarity cells $cells pins $pins \
-        stubs $stubs taps $taps low $low high $high left $edge_margin right $x]
+        stubs $stubs taps $taps low $low high $high left $left right $x]
 }
 
 # Split long rows so that every row stays within the row width
@@ -580,13 +675,38 @@ proc column_free {column low high} {
 }
 
 # Take the free column nearest to the middle of the net's pins, so that its
-# tracks stay short
+# tracks stay short. The outputs and the hold nodes take the column that
+# adds the least track beyond the pins of each of their channels.
 set pin_x [dict create]
 foreach row $rows {
     foreach pin [dict get $row pins] {
         dict lappend pin_x [lindex $pin 0] [lindex $pin 2]
     }
 }
+
+# Collect the pin span of every channel track
+set track_pins [dict create]
+foreach track $tracks {
+    set net [dict get $track net]
+    set xs {}
+    foreach pin [dict get [lindex $rows [dict get $track row]] pins] {
+        if {[lindex $pin 0] eq $net && [lindex $pin 4] eq [dict get $track side]} {
+            lappend xs [lindex $pin 2]
+        }
+    }
+    dict lappend track_pins $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+proc track_excess {net x} {
+    global track_pins
+    set excess 0
+    foreach span [dict get $track_pins $net] {
+        lassign $span low high
+        set excess [expr {$excess + max(0, $low - $x) + max(0, $x - $high)}]
+    }
+    return $excess
+}
+set short_tracks {OUTN OUTP xpreamp/HN xpreamp/HP}
+
 set columns [dict create]
 set risers [dict create]
 set last_column [expr {int(($width - $edge_margin - 0.3) / $column_pitch)}]
@@ -623,11 +743,16 @@ foreach item [concat $guarded $order] {
     set xs [dict get $pin_x $net]
     set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
     set best ""
+    set best_cost ""
     for {set column 0} {$best eq "" || $column <= $last_column} {incr column} {
-        if {[column_free $column $low $high]} {
-            if {$best eq "" || abs([column_x $column] - $middle) < abs([column_x $best] - $middle)} {
-                set best $column
-            }
+        if {![column_free $column $low $high]} continue
+        set cost [expr {abs([column_x $column] - $middle)}]
+        if {[lsearch -exact $short_tracks $net] >= 0} {
+            set cost [expr {[track_excess $net [column_x $column]] + $cost / 1000.0}]
+        }
+        if {$best eq "" || $cost < $best_cost} {
+            set best $column
+            set best_cost $cost
         }
     }
     dict lappend columns $best [list $low $high]

@@ -122,21 +122,24 @@ phase drivers. The drivers of the input and tap switches sit below the input swi
 at the foot of the column, so that their lines stay short; the equalise, auto-zero and
 strobe drivers sit above the latch, so that nothing that switches after the strobe lies
 between the preamplifier's outputs and the latch (design notes, "Active power over its
-limit after the phase wiring"). The gm1 and gm2 pairs are common-centroid with dummies
+limit after the phase wiring"). The capacitor rows start right of the preamplifier's
+pins, so the output risers run beside them, and the fingers on the outputs turn so that
+abutting fingers share a net (design notes, "Output wiring shortened"). The gm1 and gm2 pairs are common-centroid with dummies
 at both ends, the
 two hold capacitors sit side by side, and the PMOS loads are interdigitated. VIN, VREF,
 CCLK, PD, VBN, VBP, VBC, Q and the supplies are labelled on metal at the slice's edges,
 so seven slices abut at one pitch. The plot is written by `make layout-snapshot`
 (`layout/snapshot.py`, KLayout), because Magic without a display draws only contacts.
 
-`signoff run signoff/slice.toml` on this release's layout ended SIGNOFF PASS:
+`signoff run signoff/slice.toml` on this release's layout (in the CI run quoted under
+"Run time") ended SIGNOFF PASS:
 
 | check | result |
 |---|---|
 | DRC (KLayout deck of the kit) | pass |
 | LVS (netgen, against the leaves' LVS netlists) | pass |
 | extraction | wire capacitance only (parasitics "c") |
-| area | 18933 µm² (47.10 × 401.99 µm) |
+| area | 18612 µm² (46.30 × 401.99 µm) |
 | slice_decision, extracted, 4 corners | 0 wrong or late decisions at each |
 | planted circuit fault `latch_coupling_enable` | caught by `slice_decision` |
 | planted layout fault `slice_mim_via` | caught by LVS |
@@ -150,13 +153,14 @@ The extracted slice is not yet used by the macro's benches. A sign-off run with 
 all seven positions (before the output routing fix) gave an offset sigma of about
 4.5 mV at tt, seven wrong decisions in the overdrive pattern at tt and level searches
 that left their brackets, and its `conv` runs passed their 30 minute limit at every
-corner. After the output routing fix, 24 mismatch seeds on the extracted slice at tt
-(`signoff sim signoff/ravslice.toml offset --samples 24` with the slice listed by its
-layout) give 3.49 mV on this layout and 2.35 mV on the layout before the equalise fix,
-against the 2.5 mV limit and 0.88 mV on the schematic. The preamplifier's auto-zero and
-amplify phases do not settle with the drawn output wiring (design notes, "Extracted offset
-limited by the preamplifier's settling"). The `overdrive` bench on the extraction of the layout before the equalise fix gave 0
-wrong decisions at tt, and took 386 s against 264 s on the schematic.
+corner. On this release's layout, 96 mismatch seeds on the extracted slice at tt
+(`signoff sim offset --samples 96` with the slice listed by its layout in a scratch copy
+of `signoff/ravslice.toml`) give an offset sigma of 2.55 mV, against the 2.5 mV limit
+and 0.88 mV over 40 seeds on the schematic. The preamplifier's auto-zero and amplify
+phases do not settle with the drawn output wiring (design notes, "Extracted offset limited
+by the preamplifier's settling"). The `overdrive` bench on the extraction of an earlier
+layout (commit 9083b6a) gave 0 wrong decisions at tt, and took 386 s against 264 s on the
+schematic.
 The remaining steps are in `signoff/pending` under `slice_layout`.
 
 
