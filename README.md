@@ -34,8 +34,10 @@ a clean clone of commit 670973b, with the slice simulated from its leaves' xsche
 netlists, the control as the kit's cells, and every conversion, level and overdrive run
 at the code that its own trim returned (code 1 at every corner). The `slice_decision`
 row comes from the `signoff run signoff/slice.toml` of the same CI run, on the drawn and
-extracted slice. The first ended SIGNOFF OPEN and the second SIGNOFF PASS. Rows that are
-missed stand in `signoff/pending` with their reasons.
+extracted slice. The first ended SIGNOFF OPEN and the second SIGNOFF PASS. The CI run of
+commit 7b3b56e, after the output wiring change in the drawn slice, repeated both with the
+same verdicts and the same figures. Rows that are missed stand in `signoff/pending` with
+their reasons.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -131,8 +133,8 @@ CCLK, PD, VBN, VBP, VBC, Q and the supplies are labelled on metal at the slice's
 so seven slices abut at one pitch. The plot is written by `make layout-snapshot`
 (`layout/snapshot.py`, KLayout), because Magic without a display draws only contacts.
 
-`signoff run signoff/slice.toml` on this release's layout (in the CI run quoted under
-"Run time") ended SIGNOFF PASS:
+`signoff run signoff/slice.toml` on this release's layout (in the CI run of commit 7b3b56e)
+ended SIGNOFF PASS:
 
 | check | result |
 |---|---|
@@ -261,7 +263,9 @@ of commit 95dbc97 (the same decks, one constant moved), printed
 `ci: wall time 27 min 41 s, CPU time 188.0 min` with the same verdicts and figures. The CI
 run of commit 670973b, after the equalise fix, printed `ci: wall time 29 min 21 s, CPU time
 171.9 min` on the same machine while other simulations shared it, with the same verdicts
-and the figures of the results table. The `window`
+and the figures of the results table. The CI run of commit 7b3b56e, with the shorter
+output wiring in the drawn slice, printed `ci: wall time 25 min 6 s, CPU time 176.2 min`
+with the same verdicts and figures. The `window`
 and `preamp_memory` benches carry no row, so `signoff run` does not run them;
 `make window` and `make preamp-memory` do.
 
