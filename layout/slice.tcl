@@ -357,6 +357,22 @@ proc facing_cost {left right} {
     return 0
 }
 
+# Cheapest state to face a net from, as its total cost and its index
+proc cheapest_state {states net} {
+    set best ""
+    set index 0
+    foreach state $states {
+        lassign $state end cost
+        set total [expr {$cost + [facing_cost $end $net]}]
+        if {$best eq "" || $total < $best} {
+            set best $total
+            set pick $index
+        }
+        incr index
+    }
+    return [list $best $pick]
+}
+
 proc finger_turns {items bulk} {
     global devices
     set outputs {OUTN OUTP}
@@ -384,17 +400,7 @@ proc finger_turns {items bulk} {
         set next {}
         foreach option $options {
             lassign $option left right
-            set best ""
-            set index 0
-            foreach state $states {
-                lassign $state end cost
-                set total [expr {$cost + [facing_cost $end $left]}]
-                if {$best eq "" || $total < $best} {
-                    set best $total
-                    set from $index
-                }
-                incr index
-            }
+            lassign [cheapest_state $states $left] best from
             lappend next [list $right $best $from]
         }
         lappend table $next
@@ -402,17 +408,7 @@ proc finger_turns {items bulk} {
     }
 
     # Close the row on its bulk and walk back
-    set best ""
-    set index 0
-    foreach state $states {
-        lassign $state end cost
-        set total [expr {$cost + [facing_cost $end $bulk]}]
-        if {$best eq "" || $total < $best} {
-            set best $total
-            set pick $index
-        }
-        incr index
-    }
+    set pick [lindex [cheapest_state $states $bulk] 1]
     set turns {}
     for {set k [expr {[llength $choices] - 1}]} {$k >= 0} {incr k -1} {
         set turns [linsert $turns 0 [lindex $choices $k $pick 2]]
