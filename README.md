@@ -68,8 +68,8 @@ rows) are not built in this release and are listed as pending.
 
 Power is 0.6 % under its limit. The levels figure at ss_cold, 6.19 mV, is close to its
 limit: one slice's mean offset over the 40 seeds is +2.9 mV there, against -0.3 mV at tt
-and -1.0 mV at ss_hot (`offset` bench in the same run), and its cause is still open (design notes,
-"Wrong codes at ss_cold and ss_hot").
+and -1.0 mV at ss_hot (`offset` bench in the same run), and its cause is still open
+(design notes, "Wrong codes at ss_cold and ss_hot").
 
 The `startup` bench was also run once on two broken copies (`signoff sim` at tt, before
 the macro benches returned to the slice's schematic): with PD held high and with IREF
@@ -126,11 +126,10 @@ strobe drivers sit above the latch, so that nothing that switches after the stro
 between the preamplifier's outputs and the latch (design notes, "Active power over its
 limit after the phase wiring"). The capacitor rows start right of the preamplifier's
 pins, so the output risers run beside them, and the fingers on the outputs turn so that
-abutting fingers share a net (design notes, "Output wiring shortened"). The gm1 and gm2 pairs are common-centroid with dummies
-at both ends, the
-two hold capacitors sit side by side, and the PMOS loads are interdigitated. VIN, VREF,
-CCLK, PD, VBN, VBP, VBC, Q and the supplies are labelled on metal at the slice's edges,
-so seven slices abut at one pitch. The plot is written by `make layout-snapshot`
+abutting fingers share a net (design notes, "Output wiring shortened"). The gm1 and gm2
+pairs are common-centroid with dummies at both ends, the two hold capacitors sit side by
+side, and the PMOS loads are interdigitated. VIN, VREF, CCLK, PD, VBN, VBP, VBC, Q and the
+supplies are labelled on metal at the slice's edges, so seven slices abut at one pitch. The plot is written by `make layout-snapshot`
 (`layout/snapshot.py`, KLayout), because Magic without a display draws only contacts.
 
 `signoff run signoff/slice.toml` on this release's layout (in the CI run of commit 7b3b56e)
@@ -162,8 +161,7 @@ and 0.88 mV over 40 seeds on the schematic. The preamplifier's auto-zero and amp
 phases do not settle with the drawn output wiring (design notes, "Extracted offset limited
 by the preamplifier's settling"). The `overdrive` bench on the extraction of an earlier
 layout (commit 9083b6a) gave 0 wrong decisions at tt, and took 386 s against 264 s on the
-schematic.
-The remaining steps are in `signoff/pending` under `slice_layout`.
+schematic. The remaining steps are in `signoff/pending` under `slice_layout`.
 
 
 ## Trim
@@ -273,7 +271,7 @@ The transients of `conv`, `levels`, `overdrive`, `offset`, the trim, `power` and
 take a 200 ps step, which also caps ngspice's internal step, and leave the latch and
 phase edges to the step control. Each of these benches was run once at tt with a 20 ps
 step beside the same run at 200 ps (`signoff sim` of each bench on the design of commit
-06b01a5, slice schematic, the step changed in a scratch copy). The two sets ran at the
+2c8e6b0, slice schematic, the step changed in a scratch copy). The two sets ran at the
 same time on 8 cores with other simulations, so their times are not compared here.
 
 | bench | 200 ps step | 20 ps step |
