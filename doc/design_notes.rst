@@ -338,9 +338,9 @@ ss_cold and a residue of the previous sample together exceed the 5 mV step there
 cause is not yet found.
 
 After the equalise fix below (M23 and the inverter after it resized), the CI run of
-commit 670973b gives 3 wrong codes at ss_cold and 1 at ss_hot in ``conv`` (codes 1, 4 and 6 read as 0, 3
-and 7 at ss_cold, as named above, and 6 read as 7 at ss_hot), and 1 wrong decision in the
-``overdrive`` pattern at ss_cold, of slice 7 with the input 15 mV below its tap. The mean
+commit 670973b gives 3 wrong codes at ss_cold and 1 at ss_hot in ``conv`` (codes 1, 4 and 6 read
+as 0, 3 and 7 at ss_cold, as named above, and 6 read as 7 at ss_hot), and 1 wrong
+decision in the ``overdrive`` pattern at ss_cold, of slice 7 with the input 15 mV below its tap. The mean
 offset at ss_cold is +2.9 mV over the 40 seeds of that run.
 
 Active power over its limit after the phase wiring
@@ -401,7 +401,8 @@ gives 3.26 mV, the layout of commit 9083b6a gives 2.35 mV and that of the equali
 below gives 3.49 mV, against 0.88 mV over 40 seeds on the schematic. The extracted
 device order changes with every layout change, so each seed draws a different mismatch
 on each layout, and 24 samples cannot tell the three figures apart with confidence.
-At ss_hot two of 24 extracted samples left the slice undecided at the read time.
+On the layout of the equalise fix, two of 24 extracted samples at ss_hot left the slice
+undecided at the read time.
 
 Scratch decks built on the extracted netlist of commit 9083b6a (not kept in the
 project) show where the offset comes from. With every extracted capacitor removed, the
@@ -446,8 +447,7 @@ On the layout before the equalise fix, 96 seeds at tt on the extraction gave an 
 sigma of 2.34 mV against 2.67 mV for the old wiring, and the nominal offset moved from 0.69
 to 0.26 mV at tt and from 0.95 to 0.40 mV at ss_cold. On this release's layout, with the
 equalise fix, 96 seeds give 2.55 mV, still over the 2.5 mV limit. The gain is smaller than
-the cut in capacitance,
-which fits a loop that the 72 fF hold capacitor and the devices on the outputs still slow.
+the cut in capacitance, which fits a loop that the 72 fF hold capacitor and the devices on the outputs still slow.
 
 Three tighter floorplans reached 37 to 40 fF an output (hold capacitors below the
 cascodes, the auto-zero NMOS row merged into the gm2 row, the CMFB resistors above the
@@ -476,7 +476,7 @@ M23's pull-up at W 12 made the pulse form (0.38 ns at that crossing), but the wi
 raised the active power at tt to 11.997 mW, against 12 mW. The fix takes M23's pull-up to
 W 10 and the PMOS of the inverter after it from W 12 to W 8, which lowers the load that
 EQX must lift. The ``window`` bench then gives an equalise pulse of 0.48 ns at ff, -40 C,
-1.7 V and 0.43, 0.59, 0.57 and 0.39 ns at tt, ss_cold, ss_hot and ff_hot (0.34 to
+1.7 V and 0.43, 0.59, 0.57 and 0.39 ns at tt, ss_cold, ss_hot and ff_hot (0.26 to
 0.46 ns before), and auto-zero keeps 1.70, 1.50, 1.39 and 1.86 ns there. The gap from
 the end of the equalise to auto-zero fell to 53 ps at ff_hot and 49 ps at ff, -40 C,
 1.7 V. ``power`` gives 11.93 mW at tt, as before, and the overdrive pattern at ff, -40 C,
