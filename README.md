@@ -263,6 +263,8 @@ run of commit 670973b, after the equalise fix, printed `ci: wall time 29 min 21 
 171.9 min` on the same machine while other simulations shared it, with the same verdicts
 and the figures of the results table. The CI run of commit 7b3b56e, with the shorter
 output wiring in the drawn slice, printed `ci: wall time 25 min 6 s, CPU time 176.2 min`
+with the same verdicts and figures, and the CI run of commit 45c0df0 (the finger-turn
+search shared, the same geometry) printed `ci: wall time 22 min 7 s, CPU time 158.6 min`
 with the same verdicts and figures. The `window`
 and `preamp_memory` benches carry no row, so `signoff run` does not run them;
 `make window` and `make preamp-memory` do.
