@@ -52,8 +52,9 @@ The run of commit 6396b1b found no equalise pulse at ff_cold_low (ff, -40 C, 1.7
 the overdrive pattern there made 8 wrong decisions at code 7. The gate that forms the
 pulse now pulls up harder against a lighter load (design notes, "Equalise pulse missing
 at ff, -40 C, 1.7 V"), and this run gives a 0.48 ns pulse and no wrong decision there.
-The trim's own single-slice deck still fails at code 7 at ff_cold_low (tap 6 reads a
-sample 5 mV below it as 1), so the trim returns code 7 and says that no code passed,
+The trim's own single-slice deck now fails at code 7 at ff_cold_low (tap 6 reads a
+sample 5 mV below it as 1, where the earlier run passed codes 7 and 6), so the trim
+returns code 7 and says that no code passed,
 while the whole core at that code makes no wrong decision. The trim's decks differ from
 the whole core (design notes, "Trim passes codes that fail in the whole core").
 

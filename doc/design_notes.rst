@@ -464,7 +464,7 @@ only about 1 fF more off the coupling and moved the offset by 1.4 to 3.6 mV.
 Equalise pulse missing at ff, -40 C, 1.7 V
 ------------------------------------------
 
-``make crossings`` on the design of commit 9083b6a (doc/crossings.rst) found that at ff,
+``make crossings`` on the design of commit 6396b1b (doc/crossings.rst) found that at ff,
 -40 C and 1.7 V the ``window`` bench sees no equalise edge at all, and the overdrive
 pattern there makes 8 wrong decisions even at code 7. The same window run on the design
 of commit 4f81019 fails the same way. The pulse on EQX is the gap between two delays of
