@@ -145,3 +145,39 @@ dnl:
 	tclsh scripts/dnl.tcl $(DNL_PARAMETERS) build/dnl build/dnl/dnl.png
 	cp build/dnl/dnl.png doc/dnl.png
 	cp build/dnl/dnl.txt doc/dnl.txt
+
+# Leaf schematics from their generator scripts, with the drawn slice's wire loads
+SCHEMATIC_SCRIPTS := preamp follower latch phases
+
+.PHONY: schematics wire-loads
+
+schematics:
+	@for block in $(SCHEMATIC_SCRIPTS); do \
+	    tclsh scripts/schematics/$$block.tcl blocks/$$block.sch || exit 1; \
+	done
+
+# Wire loads from the drawn slice's extraction, then the schematics that carry them
+wire-loads: layout build/lvs/slice.spice
+	$(SIGNOFF) extract signoff/slice.toml slice
+	tclsh scripts/wire_loads.tcl build/extracted/slice.spice spice/slice.spice \
+	    scripts/schematics/wire_loads.tcl
+	$(MAKE) schematics
+
+# Auto-zero residual and gain at the strobe from injected offsets, at nominal devices
+RESIDUAL_CORNERS := tt ss_cold ss_hot
+
+.PHONY: residual
+
+residual: all
+	@mkdir -p build/residual
+	@for corner in $(RESIDUAL_CORNERS); do echo $$corner; done | xargs -P 3 -n 1 sh -c \
+	    '$(SIGNOFF) sim sweeps/residual.toml residual --corner $$0 --out build/residual/$$0 \
+	        > build/residual/$$0.log 2>&1; echo "$$0: $$(head -1 build/residual/$$0.log)"'
+
+# Active power at tt and the top code, split by block, for the design notes
+.PHONY: power-split
+
+power-split: all
+	RAVSLICE_SUPPLY_SPLIT=1 $(SIGNOFF) sim signoff/ravslice.toml power --corner tt \
+	    --out build/power_split | head -1
+	grep -h '^# supply' build/power_split/spec/power/tt/command.log

@@ -3,6 +3,8 @@
 source [file join [pwd] scripts bench_common.tcl]
 source [file join $root scripts conv_score.tcl]
 source [file join $root scripts wake_states.tcl]
+source [file join $root scripts preamp_deck.tcl]
+source [file join $root scripts supply_split.tcl]
 
 set dir [setting SIGNOFF_DIR]
 set vdd [setting SIGNOFF_VDD]
@@ -20,6 +22,13 @@ if {![string is integer -strict $code] || $code < 0 || $code > 7} {
     exit 1
 }
 
+# Split the supply by block when asked
+set split [setting RAVSLICE_SUPPLY_SPLIT 0]
+set supplies {VDD}
+if {$split} {
+    set supplies {VDD_phases VDD_preamp VDD_follower VDD_latch VDD_bias VDD_ctrl}
+}
+
 # Input swings across every tap each cycle, its 100 ps edges centred the macro's input delay
 # after each CLK fall (bench_common.tcl)
 set inputStart [expr {$firstEdge + 0.5 * $period + $macroInputDelay - $period - 0.05}]
@@ -35,8 +44,17 @@ foreach bit {2 1 0} {
     set rail [expr {($code >> $bit) & 1 ? "VDD" : "VSS"}]
     lappend deck "rbias$bit $rail BIAS$bit 1k"
 }
+if {$split} {
+    lappend deck {*}[supply_split::rewrite [joined [subckt_text [setting SIGNOFF_NETLIST] slice]]]
+    lappend deck {*}[supply_split::macro [joined [subckt_text [file join $root spice ravslice.spice] ravslice]]]
+    foreach supply $supplies {
+        lappend deck "v[string tolower $supply] $supply VDD 0"
+    }
+    lappend deck "xdut [join $supplies { }] VSS VIN VREFH VREFL IREF CLK PD BIAS2 BIAS1 BIAS0 CODE2 CODE1 CODE0 VALID ravslice_split"
+} else {
+    lappend deck "xdut VDD VSS VIN VREFH VREFL IREF CLK PD BIAS2 BIAS1 BIAS0 CODE2 CODE1 CODE0 VALID ravslice"
+}
 lappend deck \
-    "xdut VDD VSS VIN VREFH VREFL IREF CLK PD BIAS2 BIAS1 BIAS0 CODE2 CODE1 CODE0 VALID ravslice" \
     "cload2 CODE2 0 5f" \
     "cload1 CODE1 0 5f" \
     "cload0 CODE0 0 5f" \
@@ -49,9 +67,16 @@ close $channel
 
 # Run and take the mean supply current over the second half
 set session [::spice::start $deckPath [file join $dir power.log]]
-::spice::send $session "save i(vdd) v(valid) v(code2) v(code1) v(code0)"
+set currents [lmap supply $supplies {string cat "i(v" [string tolower $supply] ")"}]
+::spice::send $session "save i(vdd) [join [lsort -unique [concat $currents]] { }] v(valid) v(code2) v(code1) v(code0)"
 ::spice::transient $session 200p [format %.4gn $stop]
 set current [measure $session idd_avg "avg i(vdd) from=100n to=[format %.4gn $stop]"]
+if {$split} {
+    foreach supply $supplies probe $currents {
+        set part [measure $session idd_part "avg $probe from=100n to=[format %.4gn $stop]"]
+        puts [format "# supply %s: %.1f uA, %.3f mW" $supply [expr {-1e6 * $part}] [expr {-$part * $vdd * 1e3}]]
+    }
+}
 set waves [read_waves $session [file join $dir power.data] {v(valid) v(code2) v(code1) v(code0)}]
 ::spice::stop $session
 

@@ -602,20 +602,110 @@ C {devices/lab_pin.sym} 300 1540 0 0 {name=l119 lab=HOLDN}
 C {devices/lab_pin.sym} 340 1540 0 1 {name=l120 lab=VDD}
 T {pairs with M17n} 380 1440 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1760 0 0 {name=Cw1
-value=2f
+value=21.7f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 1730 0 1 {name=l121 lab=DECN}
 C {devices/lab_pin.sym} 0 1790 0 1 {name=l122 lab=VSS}
-T {wire to M13, estimated} 40 1660 0 0 0.2 0.2 {}
+T {wire, extracted} 40 1660 0 0 0.2 0.2 {}
 C {devices/capa.sym} 320 1760 0 0 {name=Cw2
-value=2f
+value=21.1f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 320 1730 0 1 {name=l123 lab=DECP}
 C {devices/lab_pin.sym} 320 1790 0 1 {name=l124 lab=VSS}
-T {wire to M14, estimated} 360 1660 0 0 0.2 0.2 {}
+T {wire, extracted} 360 1660 0 0 0.2 0.2 {}
 C {devices/capa.sym} 640 1760 0 0 {name=Cw3
+value=18.0f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 640 1730 0 1 {name=l125 lab=DIN}
+C {devices/lab_pin.sym} 640 1790 0 1 {name=l126 lab=VSS}
+T {wire, extracted} 680 1660 0 0 0.2 0.2 {}
+C {devices/capa.sym} 960 1760 0 0 {name=Cw4
+value=17.0f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 960 1730 0 1 {name=l127 lab=DIP}
+C {devices/lab_pin.sym} 960 1790 0 1 {name=l128 lab=VSS}
+T {wire, extracted} 1000 1660 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1280 1760 0 0 {name=Cw5
+value=4.9f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 1280 1730 0 1 {name=l129 lab=FOOT}
+C {devices/lab_pin.sym} 1280 1790 0 1 {name=l130 lab=VSS}
+T {wire, extracted} 1320 1660 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 1760 0 0 {name=Cw6
+value=12.5f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 1600 1730 0 1 {name=l131 lab=HOLDN}
+C {devices/lab_pin.sym} 1600 1790 0 1 {name=l132 lab=VSS}
+T {wire, extracted} 1640 1660 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1980 0 0 {name=Cw7
+value=11.6f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 0 1950 0 1 {name=l133 lab=HOLDP}
+C {devices/lab_pin.sym} 0 2010 0 1 {name=l134 lab=VSS}
+T {wire, extracted} 40 1880 0 0 0.2 0.2 {}
+C {devices/capa.sym} 320 1980 0 0 {name=Cw8
+value=2.0f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 320 1950 0 1 {name=l135 lab=PULLDOWN13}
+C {devices/lab_pin.sym} 320 2010 0 1 {name=l136 lab=VSS}
+T {wire, extracted} 360 1880 0 0 0.2 0.2 {}
+C {devices/capa.sym} 640 1980 0 0 {name=Cw9
+value=1.8f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 640 1950 0 1 {name=l137 lab=PULLDOWN14}
+C {devices/lab_pin.sym} 640 2010 0 1 {name=l138 lab=VSS}
+T {wire, extracted} 680 1880 0 0 0.2 0.2 {}
+C {devices/capa.sym} 960 1980 0 0 {name=Cw10
+value=1.6f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 960 1950 0 1 {name=l139 lab=PULLDOWN15}
+C {devices/lab_pin.sym} 960 2010 0 1 {name=l140 lab=VSS}
+T {wire, extracted} 1000 1880 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1280 1980 0 0 {name=Cw11
+value=1.3f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 1280 1950 0 1 {name=l141 lab=PULLDOWN16}
+C {devices/lab_pin.sym} 1280 2010 0 1 {name=l142 lab=VSS}
+T {wire, extracted} 1320 1880 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 1980 0 0 {name=Cw12
+value=2.5f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 1600 1950 0 1 {name=l143 lab=PULLUP13}
+C {devices/lab_pin.sym} 1600 2010 0 1 {name=l144 lab=VSS}
+T {wire, extracted} 1640 1880 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2200 0 0 {name=Cw13
+value=2.3f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 0 2170 0 1 {name=l145 lab=PULLUP14}
+C {devices/lab_pin.sym} 0 2230 0 1 {name=l146 lab=VSS}
+T {wire, extracted} 40 2100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 320 2200 0 0 {name=Cw14
+value=1.7f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 320 2170 0 1 {name=l147 lab=PULLUP15}
+C {devices/lab_pin.sym} 320 2230 0 1 {name=l148 lab=VSS}
+T {wire, extracted} 360 2100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 640 2200 0 0 {name=Cw15
+value=1.4f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 640 2170 0 1 {name=l149 lab=PULLUP16}
+C {devices/lab_pin.sym} 640 2230 0 1 {name=l150 lab=VSS}
+T {wire, extracted} 680 2100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 960 2200 0 0 {name=Cw16
+value=20.3f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 960 2170 0 1 {name=l151 lab=Q}
+C {devices/lab_pin.sym} 960 2230 0 1 {name=l152 lab=VSS}
+T {wire, extracted} 1000 2100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1280 2200 0 0 {name=Cw17
+value=24.3f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 1280 2170 0 1 {name=l153 lab=TAIL}
+C {devices/lab_pin.sym} 1280 2230 0 1 {name=l154 lab=VSS}
+T {wire, extracted} 1320 2100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 2200 0 0 {name=CwQ
 value=10f
 lvs_ignore=open}
-C {devices/lab_pin.sym} 640 1730 0 1 {name=l125 lab=Q}
-C {devices/lab_pin.sym} 640 1790 0 1 {name=l126 lab=VSS}
-T {route to the control, estimated} 680 1660 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1600 2170 0 1 {name=l155 lab=Q}
+C {devices/lab_pin.sym} 1600 2230 0 1 {name=l156 lab=VSS}
+T {route to the control, estimated} 1640 2100 0 0 0.2 0.2 {}

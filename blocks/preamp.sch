@@ -207,9 +207,9 @@ T {1:1 with the VBN diode, 100 uA at
 code 7; short and wide for its
 40 mV of headroom at ss_cold} 1340 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MP1
-W=30
+W=45
 L=0.5
-nf=6
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -224,11 +224,12 @@ C {devices/lab_pin.sym} 20 410 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l38 lab=OUTP}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l39 lab=VBP}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l40 lab=VDD}
-T {3/4 of the VBP diode, 75 uA} 60 340 0 0 0.2 0.2 {}
+T {9/8 of the VBP diode, 112 uA,
+half of both tails} 60 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 440 0 0 {name=MP2
-W=30
+W=45
 L=0.5
-nf=6
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -245,9 +246,9 @@ C {devices/lab_pin.sym} 300 440 0 0 {name=l43 lab=VBP}
 C {devices/lab_pin.sym} 340 440 0 1 {name=l44 lab=VDD}
 T {matches MP1} 380 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 440 0 0 {name=M5
-W=4
+W=12
 L=0.3
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -262,11 +263,11 @@ C {devices/lab_pin.sym} 660 410 0 1 {name=l45 lab=OUTP}
 C {devices/lab_pin.sym} 660 470 0 1 {name=l46 lab=TAIL2}
 C {devices/lab_pin.sym} 620 440 0 0 {name=l47 lab=HP}
 C {devices/lab_pin.sym} 660 440 0 1 {name=l48 lab=VSS}
-T {gm2 about 0.34 mS at 25 uA} 700 340 0 0 0.2 0.2 {}
+T {gm2 of the split at 65 uA} 700 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 440 0 0 {name=M6
-W=4
+W=12
 L=0.3
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -283,9 +284,9 @@ C {devices/lab_pin.sym} 940 440 0 0 {name=l51 lab=HN}
 C {devices/lab_pin.sym} 980 440 0 1 {name=l52 lab=VSS}
 T {matches M5} 1020 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 440 0 0 {name=MT2
-W=32
-L=0.5
-nf=8
+W=42
+L=0.25
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -300,7 +301,9 @@ C {devices/lab_pin.sym} 1300 410 0 1 {name=l53 lab=TAIL2}
 C {devices/lab_pin.sym} 1300 470 0 1 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 1260 440 0 0 {name=l55 lab=CMX}
 C {devices/lab_pin.sym} 1300 440 0 1 {name=l56 lab=VSS}
-T {gm2 tail, four times MCD, 50 uA} 1340 340 0 0 0.2 0.2 {}
+T {gm2 tail, 10.5 times MCD, 130 uA;
+L 0.25 keeps its gate off CMX, whose
+pole sets the CMFB margin} 1340 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=CHP model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l57 lab=HP}
 C {devices/lab_pin.sym} 0 690 0 1 {name=l58 lab=VSS}
@@ -310,9 +313,9 @@ C {devices/lab_pin.sym} 320 630 0 1 {name=l59 lab=HN}
 C {devices/lab_pin.sym} 320 690 0 1 {name=l60 lab=VSS}
 T {matches CHP} 360 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 660 0 0 {name=MA1
-W=2
+W=8
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -332,7 +335,7 @@ over the corners; 8 kohm at ss_cold, and
 W 6 left the memory as it was and cost
 4 % of the gain} 700 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 660 0 0 {name=MA2
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
@@ -351,9 +354,9 @@ C {devices/lab_pin.sym} 940 660 0 0 {name=l67 lab=AZ}
 C {devices/lab_pin.sym} 980 660 0 1 {name=l68 lab=VSS}
 T {half width, offsets the charge of MA1} 1020 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 660 0 0 {name=MA3
-W=2
+W=8
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -370,7 +373,7 @@ C {devices/lab_pin.sym} 1260 660 0 0 {name=l71 lab=AZB}
 C {devices/lab_pin.sym} 1300 660 0 1 {name=l72 lab=VDD}
 T {matches MA1} 1340 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 660 0 0 {name=MA4
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
@@ -539,9 +542,9 @@ C {devices/lab_pin.sym} 320 1290 0 1 {name=l109 lab=FN}
 C {devices/lab_pin.sym} 320 1350 0 1 {name=l110 lab=CMX}
 T {matches CFP} 360 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1540 0 0 {name=MCD
-W=8
-L=0.5
-nf=2
+W=4
+L=0.25
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -600,62 +603,116 @@ C {devices/lab_pin.sym} 300 1760 0 0 {name=l121 lab=FP}
 C {devices/lab_pin.sym} 340 1760 0 1 {name=l122 lab=VDD}
 T {matches MC1} 380 1660 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1980 0 0 {name=Cw1
-value=5f
+value=42.6f
 lvs_ignore=open}
-C {devices/lab_pin.sym} 0 1950 0 1 {name=l123 lab=OUTP}
+C {devices/lab_pin.sym} 0 1950 0 1 {name=l123 lab=CMX}
 C {devices/lab_pin.sym} 0 2010 0 1 {name=l124 lab=VSS}
-T {wire, estimated} 40 1880 0 0 0.2 0.2 {}
+T {wire, extracted} 40 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 320 1980 0 0 {name=Cw2
-value=5f
+value=30.8f
 lvs_ignore=open}
-C {devices/lab_pin.sym} 320 1950 0 1 {name=l125 lab=OUTN}
+C {devices/lab_pin.sym} 320 1950 0 1 {name=l125 lab=FN}
 C {devices/lab_pin.sym} 320 2010 0 1 {name=l126 lab=VSS}
-T {wire, estimated} 360 1880 0 0 0.2 0.2 {}
+T {wire, extracted} 360 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 640 1980 0 0 {name=Cw3
-value=2f
+value=28.8f
 lvs_ignore=open}
-C {devices/lab_pin.sym} 640 1950 0 1 {name=l127 lab=XP}
+C {devices/lab_pin.sym} 640 1950 0 1 {name=l127 lab=FP}
 C {devices/lab_pin.sym} 640 2010 0 1 {name=l128 lab=VSS}
-T {wire, estimated} 680 1880 0 0 0.2 0.2 {}
+T {wire, extracted} 680 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 960 1980 0 0 {name=Cw4
-value=2f
+value=18.1f
 lvs_ignore=open}
-C {devices/lab_pin.sym} 960 1950 0 1 {name=l129 lab=XN}
+C {devices/lab_pin.sym} 960 1950 0 1 {name=l129 lab=GP}
 C {devices/lab_pin.sym} 960 2010 0 1 {name=l130 lab=VSS}
-T {wire, estimated} 1000 1880 0 0 0.2 0.2 {}
+T {wire, extracted} 1000 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1280 1980 0 0 {name=Cw5
-value=2f
+value=13.0f
 lvs_ignore=open}
-C {devices/lab_pin.sym} 1280 1950 0 1 {name=l131 lab=HP}
+C {devices/lab_pin.sym} 1280 1950 0 1 {name=l131 lab=HN}
 C {devices/lab_pin.sym} 1280 2010 0 1 {name=l132 lab=VSS}
-T {wire, estimated} 1320 1880 0 0 0.2 0.2 {}
+T {wire, extracted} 1320 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1600 1980 0 0 {name=Cw6
-value=2f
+value=13.2f
 lvs_ignore=open}
-C {devices/lab_pin.sym} 1600 1950 0 1 {name=l133 lab=HN}
+C {devices/lab_pin.sym} 1600 1950 0 1 {name=l133 lab=HP}
 C {devices/lab_pin.sym} 1600 2010 0 1 {name=l134 lab=VSS}
-T {wire, estimated} 1640 1880 0 0 0.2 0.2 {}
+T {wire, extracted} 1640 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 2200 0 0 {name=Cw7
-value=3f
+value=29.1f
 lvs_ignore=open}
-C {devices/lab_pin.sym} 0 2170 0 1 {name=l135 lab=GP}
+C {devices/lab_pin.sym} 0 2170 0 1 {name=l135 lab=OUTN}
 C {devices/lab_pin.sym} 0 2230 0 1 {name=l136 lab=VSS}
-T {wire, estimated} 40 2100 0 0 0.2 0.2 {}
+T {wire, extracted} 40 2100 0 0 0.2 0.2 {}
 C {devices/capa.sym} 320 2200 0 0 {name=Cw8
-value=2f
+value=31.8f
 lvs_ignore=open}
-C {devices/lab_pin.sym} 320 2170 0 1 {name=l137 lab=FP}
+C {devices/lab_pin.sym} 320 2170 0 1 {name=l137 lab=OUTP}
 C {devices/lab_pin.sym} 320 2230 0 1 {name=l138 lab=VSS}
-T {wire, estimated} 360 2100 0 0 0.2 0.2 {}
+T {wire, extracted} 360 2100 0 0 0.2 0.2 {}
 C {devices/capa.sym} 640 2200 0 0 {name=Cw9
-value=2f
+value=31.0f
 lvs_ignore=open}
-C {devices/lab_pin.sym} 640 2170 0 1 {name=l139 lab=FN}
+C {devices/lab_pin.sym} 640 2170 0 1 {name=l139 lab=TAIL1}
 C {devices/lab_pin.sym} 640 2230 0 1 {name=l140 lab=VSS}
-T {wire, estimated} 680 2100 0 0 0.2 0.2 {}
+T {wire, extracted} 680 2100 0 0 0.2 0.2 {}
 C {devices/capa.sym} 960 2200 0 0 {name=Cw10
-value=3f
+value=17.4f
 lvs_ignore=open}
-C {devices/lab_pin.sym} 960 2170 0 1 {name=l141 lab=CMX}
+C {devices/lab_pin.sym} 960 2170 0 1 {name=l141 lab=TAIL2}
 C {devices/lab_pin.sym} 960 2230 0 1 {name=l142 lab=VSS}
-T {wire, estimated} 1000 2100 0 0 0.2 0.2 {}
+T {wire, extracted} 1000 2100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1280 2200 0 0 {name=Cw11
+value=5.6f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 1280 2170 0 1 {name=l143 lab=VBC}
+C {devices/lab_pin.sym} 1280 2230 0 1 {name=l144 lab=VSS}
+T {wire, extracted} 1320 2100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 2200 0 0 {name=Cw12
+value=43.0f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 1600 2170 0 1 {name=l145 lab=VBN}
+C {devices/lab_pin.sym} 1600 2230 0 1 {name=l146 lab=VSS}
+T {wire, extracted} 1640 2100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2420 0 0 {name=Cw13
+value=15.2f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 0 2390 0 1 {name=l147 lab=VBP}
+C {devices/lab_pin.sym} 0 2450 0 1 {name=l148 lab=VSS}
+T {wire, extracted} 40 2320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 320 2420 0 0 {name=Cw14
+value=19.3f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 320 2390 0 1 {name=l149 lab=VIN}
+C {devices/lab_pin.sym} 320 2450 0 1 {name=l150 lab=VSS}
+T {wire, extracted} 360 2320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 640 2420 0 0 {name=Cw15
+value=18.9f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 640 2390 0 1 {name=l151 lab=VREF}
+C {devices/lab_pin.sym} 640 2450 0 1 {name=l152 lab=VSS}
+T {wire, extracted} 680 2320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 960 2420 0 0 {name=Cw16
+value=16.4f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 960 2390 0 1 {name=l153 lab=XN}
+C {devices/lab_pin.sym} 960 2450 0 1 {name=l154 lab=VSS}
+T {wire, extracted} 1000 2320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1280 2420 0 0 {name=Cw17
+value=14.4f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 1280 2390 0 1 {name=l155 lab=XP}
+C {devices/lab_pin.sym} 1280 2450 0 1 {name=l156 lab=VSS}
+T {wire, extracted} 1320 2320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 2420 0 0 {name=Cw18
+value=10.0f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 1600 2390 0 1 {name=l157 lab=OUTP}
+C {devices/lab_pin.sym} 1600 2450 0 1 {name=l158 lab=OUTN}
+T {coupling, extracted} 1640 2320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2640 0 0 {name=Cw19
+value=2.9f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 0 2610 0 1 {name=l159 lab=HP}
+C {devices/lab_pin.sym} 0 2670 0 1 {name=l160 lab=HN}
+T {coupling, extracted} 40 2540 0 0 0.2 0.2 {}

@@ -59,9 +59,8 @@ sch::inv 17 HOLDN Q 0.84 2.35 0.15 "drives an inv_1 and
 its wire at full swing"
 sch::newRow
 
-# Load the decision nodes and the output
-sch::load Cw1 2f DECN "wire to M13, estimated"
-sch::load Cw2 2f DECP "wire to M14, estimated"
-sch::load Cw3 10f Q "route to the control, estimated"
+# Load every net with its drawn wire, and Q with its route beyond the slice
+sch::wire_loads latch
+sch::load CwQ 10f Q "route to the control, estimated"
 
 sch::write [lindex $argv 0]

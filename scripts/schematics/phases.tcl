@@ -151,16 +151,7 @@ inv 29 AZX ST 0.84 2.35 "storage latch enable"
 inv 30 ST STB 0.84 2.35 "complement enable"
 sch::newRow
 
-# Load each net with its wire from the extracted slice
-set index 0
-foreach {net value} {
-    SMP 29 SMPB 27 SHT 30 SHTB 31 AZ 52 AZB 40 EQ 46 EQB 64 LAT 44 LATB 32 ST 28 STB 24
-    CKN 12 CKP 18 CKDN 25 CKD 12 PDB 69 SKEWB 11 SKEWED 12 SMPX 19 SHTX 23 STROBEHOLDB 17
-    STROBEHOLD 12 PULLUP15 24 DECIDEDB 17 DECIDED 11 EQUALB 12 EQUALED 16 OPENB 11 OPENED 14
-    EQX 15 AZX 35 CKNA 15 CCLK 81
-} {
-    incr index
-    sch::load Cw$index ${value}f $net "wire, extracted"
-}
+# Load every net with its drawn wire
+sch::wire_loads phases
 
 sch::write [lindex $argv 0]

@@ -63,23 +63,26 @@ code 7; short and wide for its
 sch::newRow
 
 # Place the loads and gm2
-sch::mos pfet_01v8 MP1 30 0.5 6 OUTP VBP VDD VDD "3/4 of the VBP diode, 75 uA"
-sch::mos pfet_01v8 MP2 30 0.5 6 OUTN VBP VDD VDD "matches MP1"
-sch::mos nfet_01v8_lvt M5 4 0.3 1 OUTP HP TAIL2 VSS "gm2 about 0.34 mS at 25 uA"
-sch::mos nfet_01v8_lvt M6 4 0.3 1 OUTN HN TAIL2 VSS "matches M5"
-sch::mos nfet_01v8_lvt MT2 32 0.5 8 TAIL2 CMX VSS VSS "gm2 tail, four times MCD, 50 uA"
+sch::mos pfet_01v8 MP1 45 0.5 9 OUTP VBP VDD VDD "9/8 of the VBP diode, 112 uA,
+half of both tails"
+sch::mos pfet_01v8 MP2 45 0.5 9 OUTN VBP VDD VDD "matches MP1"
+sch::mos nfet_01v8_lvt M5 12 0.3 2 OUTP HP TAIL2 VSS "gm2 of the split at 65 uA"
+sch::mos nfet_01v8_lvt M6 12 0.3 2 OUTN HN TAIL2 VSS "matches M5"
+sch::mos nfet_01v8_lvt MT2 42 0.25 6 TAIL2 CMX VSS VSS "gm2 tail, 10.5 times MCD, 130 uA;
+L 0.25 keeps its gate off CMX, whose
+pole sets the CMFB margin"
 sch::newRow
 
 # Place the hold capacitors and the auto-zero switches
 sch::mim CHP 6 6 HP VSS "Coc, about 80 fF"
 sch::mim CHN 6 6 HN VSS "matches CHP"
-sch::mos pfet_01v8 MA1 2 0.15 1 HP AZB OUTP VDD "passes the output level, 1.0 to 1.4 V
+sch::mos pfet_01v8 MA1 8 0.15 2 HP AZB OUTP VDD "passes the output level, 1.0 to 1.4 V
 over the corners; 8 kohm at ss_cold, and
 W 6 left the memory as it was and cost
 4 % of the gain"
-sch::mos nfet_01v8 MA2 1 0.15 1 OUTP AZ HP VSS "half width, offsets the charge of MA1"
-sch::mos pfet_01v8 MA3 2 0.15 1 HN AZB OUTN VDD "matches MA1"
-sch::mos nfet_01v8 MA4 1 0.15 1 OUTN AZ HN VSS "matches MA2"
+sch::mos nfet_01v8 MA2 4 0.15 1 OUTP AZ HP VSS "half width, offsets the charge of MA1"
+sch::mos pfet_01v8 MA3 8 0.15 2 HN AZB OUTN VDD "matches MA1"
+sch::mos nfet_01v8 MA4 4 0.15 1 OUTN AZ HN VSS "matches MA2"
 sch::newRow
 
 # Place the equalising switches
@@ -105,7 +108,7 @@ sch::mim CFP 5 5 FP CMX "bypasses RCP, cancels the pole
 of the sense node"
 sch::mim CFN 5 5 FN CMX "matches CFP"
 sch::newRow
-sch::mos nfet_01v8_lvt MCD 8 0.5 2 CMX CMX VSS VSS "CMFB diode, wide for a low VGS so that
+sch::mos nfet_01v8_lvt MCD 4 0.25 1 CMX CMX VSS VSS "CMFB diode, wide for a low VGS so that
 the output level is 1.37 V at ss_cold"
 sch::newRow
 
@@ -117,16 +120,7 @@ the gain at ss_hot"
 sch::mos pfet_01v8 MC2 4 0.15 1 OUTP FP OUTN VDD "matches MC1"
 sch::newRow
 
-# Load the internal nodes
-sch::load Cw1 5f OUTP "wire, estimated"
-sch::load Cw2 5f OUTN "wire, estimated"
-sch::load Cw3 2f XP "wire, estimated"
-sch::load Cw4 2f XN "wire, estimated"
-sch::load Cw5 2f HP "wire, estimated"
-sch::load Cw6 2f HN "wire, estimated"
-sch::load Cw7 3f GP "wire, estimated"
-sch::load Cw8 2f FP "wire, estimated"
-sch::load Cw9 2f FN "wire, estimated"
-sch::load Cw10 3f CMX "wire, estimated"
+# Load every net with its drawn wire
+sch::wire_loads preamp
 
 sch::write [lindex $argv 0]

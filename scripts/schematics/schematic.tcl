@@ -110,6 +110,37 @@ lvs_ignore=open}"
     text [expr {$x + 40}] [expr {$y - 100}] 0.2 $note
 }
 
+# Place a coupling between two nets that the LVS netlist drops
+proc sch::coupling {name value first second note} {
+    lassign [place] x y
+    emit "C {devices/capa.sym} $x $y 0 0 {name=$name
+value=$value
+lvs_ignore=open}"
+    label $x [expr {$y - 30}] $first 1
+    label $x [expr {$y + 30}] $second 1
+    text [expr {$x + 40}] [expr {$y - 100}] 0.2 $note
+}
+
+# Load a leaf's nets with the drawn slice's extracted wire
+proc sch::wire_loads {leaf} {
+    variable wireLoads
+    variable wireCouplings
+    source [file join [file dirname [info script]] wire_loads.tcl]
+    set index 0
+    foreach {net value} [dict get $wireLoads $leaf] {
+        if {$value < 0.05} {
+            continue
+        }
+        incr index
+        load Cw$index ${value}f $net "wire, extracted"
+    }
+    foreach coupling [dict get $wireCouplings $leaf] {
+        lassign $coupling first second value
+        incr index
+        coupling Cw$index ${value}f $first $second "coupling, extracted"
+    }
+}
+
 # Build static gates from kit devices
 # Gate PMOS are hvt, as in the kit's standard cells, because a minimum-length pfet_01v8
 # that rests off with the full supply across it leaks about 50 nA/um at ff, 85 C.
