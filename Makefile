@@ -125,13 +125,24 @@ build/sim/slice.spice: $(SLICE_LEAVES:%=build/sim/%.spice) spice/slice.spice
 
 netlists: build/sim/slice.spice build/lvs/slice.spice
 
-build/layout/slice.gds: layout/slice.tcl build/lvs/slice.spice
+# The block scripts read their device sizes from the leaves' LVS netlists
+LAYOUT_SCRIPTS := layout/slice.tcl layout/phases.tcl layout/preamp.tcl layout/latch.tcl
+
+build/layout/slice.gds: $(LAYOUT_SCRIPTS) build/lvs/slice.spice
 	@mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/slice.tcl \
 	    < /dev/null > slice.log 2>&1
-	@grep -e '^slice layout:' -e '^Error' $(@D)/slice.log | grep -v ' row '
+	@grep -e '^slice layout:' -e '^Error' $(@D)/slice.log
+	@! grep -q '^Error' $(@D)/slice.log
 	test -s $@
+
+# Wiring budgets of the drawn slice from its extraction
+.PHONY: layout-report
+
+layout-report: layout build/lvs/slice.spice
+	$(SIGNOFF) extract signoff/slice.toml slice
+	tclsh scripts/wire_report.tcl build/extracted/slice.spice
 
 layout-snapshot: build/layout/slice.gds
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=doc/slice_layout.png
@@ -157,8 +168,7 @@ schematics:
 	done
 
 # Wire loads from the drawn slice's extraction, then the schematics that carry them
-wire-loads: layout build/lvs/slice.spice
-	$(SIGNOFF) extract signoff/slice.toml slice
+wire-loads: layout-report
 	tclsh scripts/wire_loads.tcl build/extracted/slice.spice spice/slice.spice \
 	    scripts/schematics/wire_loads.tcl
 	$(MAKE) schematics

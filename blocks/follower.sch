@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=OUTP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=INP}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {gm3 of the split, 0.18 mS at 10 uA} 60 -100 0 0 0.2 0.2 {}
+T {gm3 of the split, 0.22 mS at 10 uA} 60 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 0 0 0 {name=M2
 W=12
 L=0.15
@@ -73,7 +73,8 @@ C {devices/lab_pin.sym} 660 -30 0 1 {name=l9 lab=OUTP}
 C {devices/lab_pin.sym} 660 30 0 1 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l11 lab=VBN}
 C {devices/lab_pin.sym} 660 0 0 1 {name=l12 lab=VSS}
-T {a tenth of the VBN diode, 10 uA at code 7} 700 -100 0 0 0.2 0.2 {}
+T {a tenth of the VBN diode, 10 uA
+at code 7} 700 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M4
 W=3.2
 L=0.5
@@ -94,19 +95,19 @@ C {devices/lab_pin.sym} 940 0 0 0 {name=l15 lab=VBN}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l16 lab=VSS}
 T {matches M3} 1020 -100 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 220 0 0 {name=Cw1
-value=16.3f
+value=8.0f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 190 0 1 {name=l17 lab=OUTN}
 C {devices/lab_pin.sym} 0 250 0 1 {name=l18 lab=VSS}
 T {wire, extracted} 40 120 0 0 0.2 0.2 {}
 C {devices/capa.sym} 320 220 0 0 {name=Cw2
-value=16.6f
+value=7.9f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 320 190 0 1 {name=l19 lab=OUTP}
 C {devices/lab_pin.sym} 320 250 0 1 {name=l20 lab=VSS}
 T {wire, extracted} 360 120 0 0 0.2 0.2 {}
 C {devices/capa.sym} 640 220 0 0 {name=Cw3
-value=4.8f
+value=1.0f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 640 190 0 1 {name=l21 lab=OUTP}
 C {devices/lab_pin.sym} 640 250 0 1 {name=l22 lab=OUTN}

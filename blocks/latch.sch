@@ -44,9 +44,9 @@ overdrive to keep the offset low,
 hvt because it heads the input stage
 in power-down} 60 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=M2
-W=16
+W=48
 L=0.2
-nf=4
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -61,12 +61,14 @@ C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=TAIL}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l6 lab=DIN}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l7 lab=INP}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=VDD}
-T {input pair, area and overdrive
-set by the 12 mV offset budget} 380 -100 0 0 0.2 0.2 {}
+T {input pair; its area sets the slice's
+offset (16 seeds at tt: 2.1 mV at W 16,
+1.5 mV at W 48); L 0.2, because at L 0.5
+it barely turns on at ss_cold} 380 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=M3
-W=16
+W=48
 L=0.2
-nf=4
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -602,103 +604,103 @@ C {devices/lab_pin.sym} 300 1540 0 0 {name=l119 lab=HOLDN}
 C {devices/lab_pin.sym} 340 1540 0 1 {name=l120 lab=VDD}
 T {pairs with M17n} 380 1440 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1760 0 0 {name=Cw1
-value=21.7f
+value=9.7f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 1730 0 1 {name=l121 lab=DECN}
 C {devices/lab_pin.sym} 0 1790 0 1 {name=l122 lab=VSS}
 T {wire, extracted} 40 1660 0 0 0.2 0.2 {}
 C {devices/capa.sym} 320 1760 0 0 {name=Cw2
-value=21.1f
+value=9.6f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 320 1730 0 1 {name=l123 lab=DECP}
 C {devices/lab_pin.sym} 320 1790 0 1 {name=l124 lab=VSS}
 T {wire, extracted} 360 1660 0 0 0.2 0.2 {}
 C {devices/capa.sym} 640 1760 0 0 {name=Cw3
-value=18.0f
+value=13.1f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 640 1730 0 1 {name=l125 lab=DIN}
 C {devices/lab_pin.sym} 640 1790 0 1 {name=l126 lab=VSS}
 T {wire, extracted} 680 1660 0 0 0.2 0.2 {}
 C {devices/capa.sym} 960 1760 0 0 {name=Cw4
-value=17.0f
+value=13.3f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 960 1730 0 1 {name=l127 lab=DIP}
 C {devices/lab_pin.sym} 960 1790 0 1 {name=l128 lab=VSS}
 T {wire, extracted} 1000 1660 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1280 1760 0 0 {name=Cw5
-value=4.9f
+value=4.4f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 1280 1730 0 1 {name=l129 lab=FOOT}
 C {devices/lab_pin.sym} 1280 1790 0 1 {name=l130 lab=VSS}
 T {wire, extracted} 1320 1660 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1600 1760 0 0 {name=Cw6
-value=12.5f
+value=5.4f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 1600 1730 0 1 {name=l131 lab=HOLDN}
 C {devices/lab_pin.sym} 1600 1790 0 1 {name=l132 lab=VSS}
 T {wire, extracted} 1640 1660 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1980 0 0 {name=Cw7
-value=11.6f
+value=4.7f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 1950 0 1 {name=l133 lab=HOLDP}
 C {devices/lab_pin.sym} 0 2010 0 1 {name=l134 lab=VSS}
 T {wire, extracted} 40 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 320 1980 0 0 {name=Cw8
-value=2.0f
+value=0.3f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 320 1950 0 1 {name=l135 lab=PULLDOWN13}
 C {devices/lab_pin.sym} 320 2010 0 1 {name=l136 lab=VSS}
 T {wire, extracted} 360 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 640 1980 0 0 {name=Cw9
-value=1.8f
+value=0.3f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 640 1950 0 1 {name=l137 lab=PULLDOWN14}
 C {devices/lab_pin.sym} 640 2010 0 1 {name=l138 lab=VSS}
 T {wire, extracted} 680 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 960 1980 0 0 {name=Cw10
-value=1.6f
+value=0.3f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 960 1950 0 1 {name=l139 lab=PULLDOWN15}
 C {devices/lab_pin.sym} 960 2010 0 1 {name=l140 lab=VSS}
 T {wire, extracted} 1000 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1280 1980 0 0 {name=Cw11
-value=1.3f
+value=0.3f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 1280 1950 0 1 {name=l141 lab=PULLDOWN16}
 C {devices/lab_pin.sym} 1280 2010 0 1 {name=l142 lab=VSS}
 T {wire, extracted} 1320 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1600 1980 0 0 {name=Cw12
-value=2.5f
+value=0.6f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 1600 1950 0 1 {name=l143 lab=PULLUP13}
 C {devices/lab_pin.sym} 1600 2010 0 1 {name=l144 lab=VSS}
 T {wire, extracted} 1640 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 2200 0 0 {name=Cw13
-value=2.3f
+value=0.6f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 2170 0 1 {name=l145 lab=PULLUP14}
 C {devices/lab_pin.sym} 0 2230 0 1 {name=l146 lab=VSS}
 T {wire, extracted} 40 2100 0 0 0.2 0.2 {}
 C {devices/capa.sym} 320 2200 0 0 {name=Cw14
-value=1.7f
+value=0.4f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 320 2170 0 1 {name=l147 lab=PULLUP15}
 C {devices/lab_pin.sym} 320 2230 0 1 {name=l148 lab=VSS}
 T {wire, extracted} 360 2100 0 0 0.2 0.2 {}
 C {devices/capa.sym} 640 2200 0 0 {name=Cw15
-value=1.4f
+value=0.4f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 640 2170 0 1 {name=l149 lab=PULLUP16}
 C {devices/lab_pin.sym} 640 2230 0 1 {name=l150 lab=VSS}
 T {wire, extracted} 680 2100 0 0 0.2 0.2 {}
 C {devices/capa.sym} 960 2200 0 0 {name=Cw16
-value=20.3f
+value=4.6f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 960 2170 0 1 {name=l151 lab=Q}
 C {devices/lab_pin.sym} 960 2230 0 1 {name=l152 lab=VSS}
 T {wire, extracted} 1000 2100 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1280 2200 0 0 {name=Cw17
-value=24.3f
+value=29.0f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 1280 2170 0 1 {name=l153 lab=TAIL}
 C {devices/lab_pin.sym} 1280 2230 0 1 {name=l154 lab=VSS}

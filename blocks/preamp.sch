@@ -603,67 +603,67 @@ C {devices/lab_pin.sym} 300 1760 0 0 {name=l121 lab=FP}
 C {devices/lab_pin.sym} 340 1760 0 1 {name=l122 lab=VDD}
 T {matches MC1} 380 1660 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1980 0 0 {name=Cw1
-value=42.6f
+value=44.9f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 1950 0 1 {name=l123 lab=CMX}
 C {devices/lab_pin.sym} 0 2010 0 1 {name=l124 lab=VSS}
 T {wire, extracted} 40 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 320 1980 0 0 {name=Cw2
-value=30.8f
+value=19.6f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 320 1950 0 1 {name=l125 lab=FN}
 C {devices/lab_pin.sym} 320 2010 0 1 {name=l126 lab=VSS}
 T {wire, extracted} 360 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 640 1980 0 0 {name=Cw3
-value=28.8f
+value=18.8f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 640 1950 0 1 {name=l127 lab=FP}
 C {devices/lab_pin.sym} 640 2010 0 1 {name=l128 lab=VSS}
 T {wire, extracted} 680 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 960 1980 0 0 {name=Cw4
-value=18.1f
+value=12.2f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 960 1950 0 1 {name=l129 lab=GP}
 C {devices/lab_pin.sym} 960 2010 0 1 {name=l130 lab=VSS}
 T {wire, extracted} 1000 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1280 1980 0 0 {name=Cw5
-value=13.0f
+value=14.3f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 1280 1950 0 1 {name=l131 lab=HN}
 C {devices/lab_pin.sym} 1280 2010 0 1 {name=l132 lab=VSS}
 T {wire, extracted} 1320 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1600 1980 0 0 {name=Cw6
-value=13.2f
+value=14.6f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 1600 1950 0 1 {name=l133 lab=HP}
 C {devices/lab_pin.sym} 1600 2010 0 1 {name=l134 lab=VSS}
 T {wire, extracted} 1640 1880 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 2200 0 0 {name=Cw7
-value=29.1f
+value=16.3f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 2170 0 1 {name=l135 lab=OUTN}
 C {devices/lab_pin.sym} 0 2230 0 1 {name=l136 lab=VSS}
 T {wire, extracted} 40 2100 0 0 0.2 0.2 {}
 C {devices/capa.sym} 320 2200 0 0 {name=Cw8
-value=31.8f
+value=16.2f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 320 2170 0 1 {name=l137 lab=OUTP}
 C {devices/lab_pin.sym} 320 2230 0 1 {name=l138 lab=VSS}
 T {wire, extracted} 360 2100 0 0 0.2 0.2 {}
 C {devices/capa.sym} 640 2200 0 0 {name=Cw9
-value=31.0f
+value=19.0f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 640 2170 0 1 {name=l139 lab=TAIL1}
 C {devices/lab_pin.sym} 640 2230 0 1 {name=l140 lab=VSS}
 T {wire, extracted} 680 2100 0 0 0.2 0.2 {}
 C {devices/capa.sym} 960 2200 0 0 {name=Cw10
-value=17.4f
+value=16.9f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 960 2170 0 1 {name=l141 lab=TAIL2}
 C {devices/lab_pin.sym} 960 2230 0 1 {name=l142 lab=VSS}
 T {wire, extracted} 1000 2100 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1280 2200 0 0 {name=Cw11
-value=5.6f
+value=11.4f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 1280 2170 0 1 {name=l143 lab=VBC}
 C {devices/lab_pin.sym} 1280 2230 0 1 {name=l144 lab=VSS}
@@ -675,43 +675,43 @@ C {devices/lab_pin.sym} 1600 2170 0 1 {name=l145 lab=VBN}
 C {devices/lab_pin.sym} 1600 2230 0 1 {name=l146 lab=VSS}
 T {wire, extracted} 1640 2100 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 2420 0 0 {name=Cw13
-value=15.2f
+value=23.4f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 2390 0 1 {name=l147 lab=VBP}
 C {devices/lab_pin.sym} 0 2450 0 1 {name=l148 lab=VSS}
 T {wire, extracted} 40 2320 0 0 0.2 0.2 {}
 C {devices/capa.sym} 320 2420 0 0 {name=Cw14
-value=19.3f
+value=11.5f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 320 2390 0 1 {name=l149 lab=VIN}
 C {devices/lab_pin.sym} 320 2450 0 1 {name=l150 lab=VSS}
 T {wire, extracted} 360 2320 0 0 0.2 0.2 {}
 C {devices/capa.sym} 640 2420 0 0 {name=Cw15
-value=18.9f
+value=12.6f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 640 2390 0 1 {name=l151 lab=VREF}
 C {devices/lab_pin.sym} 640 2450 0 1 {name=l152 lab=VSS}
 T {wire, extracted} 680 2320 0 0 0.2 0.2 {}
 C {devices/capa.sym} 960 2420 0 0 {name=Cw16
-value=16.4f
+value=13.9f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 960 2390 0 1 {name=l153 lab=XN}
 C {devices/lab_pin.sym} 960 2450 0 1 {name=l154 lab=VSS}
 T {wire, extracted} 1000 2320 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1280 2420 0 0 {name=Cw17
-value=14.4f
+value=13.5f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 1280 2390 0 1 {name=l155 lab=XP}
 C {devices/lab_pin.sym} 1280 2450 0 1 {name=l156 lab=VSS}
 T {wire, extracted} 1320 2320 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1600 2420 0 0 {name=Cw18
-value=10.0f
+value=3.7f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 1600 2390 0 1 {name=l157 lab=OUTP}
 C {devices/lab_pin.sym} 1600 2450 0 1 {name=l158 lab=OUTN}
 T {coupling, extracted} 1640 2320 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 2640 0 0 {name=Cw19
-value=2.9f
+value=0.1f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 2610 0 1 {name=l159 lab=HP}
 C {devices/lab_pin.sym} 0 2670 0 1 {name=l160 lab=HN}

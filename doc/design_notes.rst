@@ -560,3 +560,92 @@ stayed at 6.19 mV, because its worst level is tap 1's, which the gm1 tail's head
 the lowest tap sets rather than the float. The change was therefore not taken, and the
 function and overdrive rows stay in ``signoff/pending`` at ss_cold. Each figure is from
 one ``signoff sim`` at one corner on the slice schematic unless it says extracted.
+
+Power of the column slice by block
+----------------------------------
+
+The power bench can split the supply by block (``make power-split``, or
+``RAVSLICE_SUPPLY_SPLIT=1`` on ``signoff sim ... power``): each leaf of every slice, the
+bias block and the control get a supply of their own. On the flat extraction the devices
+are given to a leaf by the nets that they touch (``scripts/supply_split.tcl``). On the
+third release's drawn column slice in all seven positions (commit c421072, a scratch
+configuration that lists the slice by its layout, tt, code 7) the run gave 13.01 mW:
+
+==================  ==========  =================
+block               mW          of the total
+==================  ==========  =================
+phase generators    7.19        55 %
+preamplifiers       2.40        18 %
+followers           1.22        9 %
+latches             1.03        8 %
+control             0.77        6 %
+bias                0.40        3 %
+==================  ==========  =================
+
+The phase generators take 0.57 mA a slice, most of it the charge of about 1 pF of phase
+wiring a slice in the 402 um column. That sets where the redraw must save: the phase
+wiring, not the static current.
+
+gm2 and the followers were exchanged
+------------------------------------
+
+At tt and code 7 the third release built gm1 0.957 mS, gm2 0.373 mS and 0.983 mS in each
+follower, while the constant-total-transconductance split of the sizing script gives about
+1.0, 1.1 and 0.2 mS at the same total. The new ``gm_split`` bench measures the built
+transconductances at the amplify operating point, measures Cp1, Coc and CLatch on the
+schematic at 100 MHz, and compares the built split with the script's at the drawn
+capacitances. On the third release it gives 413 %. The slice now follows the split:
+
+- gm2 (M5, M6) W 12 L 0.3 at 61 uA, with its tail MT2 10.5 times MCD. MT2 and MCD are
+  L 0.25, because MT2 at L 0.5 put 0.35 pF on CMX and took the CMFB margin in amplify
+  to 38.5 deg at tt.
+- The loads MP1, MP2 W 45, so that they carry half of both tails (112 uA).
+- The followers at 10 uA each (sinks W 3.2), from 48 uA.
+
+The static current a slice stays about the same. M is the number of the split's own
+time constants (Cp1 + Coc)/gm2 that fit in the shortest auto-zero phase (1.39 ns, ss_hot),
+with gm2 scaled to that corner and code 1 (0.69 of its tt, code 7 value, from
+``gm_split`` run there); it settles at about 4. ``gm_split`` now gives 8.3 % (gm1 +8.3 %,
+gm2 -7.3 %, gm3 +1.1 %) at the drawn capacitances of the compact slice (Cp1 90 fF,
+Coc 141 fF, CLatch 70 fF).
+
+The planted fault ``follower_old_current`` puts the followers back at 50 uA, and
+``gm_split`` gives 310.8 % with it.
+
+Auto-zero switch for the loop's damping
+---------------------------------------
+
+The auto-zero switch in series with the hold capacitor adds a pole to the auto-zero loop.
+The switches are now W 8 (PMOS) with W 4 (NMOS) against W 2 and W 1, with the same 2:1
+ratio so that the NMOS still takes back about half of the PMOS charge, and the same on
+both hold nodes. ``loops`` gives an auto-zero margin of 73.7, 75.8, 78.0 and 78.4 deg
+at tt, ss_cold, ss_hot and ff_hot with the switches in the loop.
+
+The latch input pair set the offset
+-----------------------------------
+
+With the resized preamplifier and the drawn wire loads, the offset at tt stayed near
+2.1 mV over 16 seeds. Scratch copies of the schematic, each run with ``signoff sim`` of
+``offset`` at tt over the same 16 seeds, changed one thing at a time:
+
+=============================================  ==========================
+change                                         offset sigma at tt, 16 seeds
+=============================================  ==========================
+none (latch input pair W 16 L 0.2)             2.11 mV
+followers W 24 L 0.3                           2.11 mV
+latch input pair W 32 L 0.3                    1.67 mV
+latch input pair W 32 L 0.3, regenerative
+pairs W 4                                      3.23 mV
+latch input pair W 48 L 0.4                    1.53 mV
+latch input pair W 64 L 0.5                    1.37 mV
+latch input pair W 96 L 0.8                    1.12 mV
+=============================================  ==========================
+
+The latch's input pair was the largest term. Wider regenerative pairs made it worse,
+because they regenerate before the input stage has acted. W 64 L 0.5 was drawn first, but
+at ss, -40 C and 1.7 V the pair barely turns on with its gates at the follower's level
+(0.66 to 0.71 V): DIN rose only 0.2 V in a whole phase, the ``residual`` search found a
+slice undecided at its read time, and ``slice_decision`` on the extraction made 2 wrong
+decisions there. W 32 L 0.3, and W 64 L 0.5 with twice the tail, left slices undecided
+too. The pair is now W 48 L 0.2, which decides at every corner and gives 1.47, 1.63 and
+1.95 mV at tt, ss_cold and ss_hot over 16 seeds (W 64 L 0.2 gave 1.44 mV at tt).

@@ -77,8 +77,9 @@ proc phases::square {x y half} {
 
 # Via1 on a horizontal metal1 track
 proc phases::track_via1 {x y} {
-    square $x $y 0.13
-    sky130::via1_draw
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
 }
 
 # Via1 on an upright diffusion strip
@@ -134,8 +135,16 @@ proc phases::make_device {model w l count channel} {
         return [dict get $cells $key]
     }
     set top [expr {$channel eq "up"}]
-    set cell [magic::gencell_makecell sky130::$model w $w l $l nf $count guard 0 \
-        topc $top botc [expr {!$top}] viagate 0 viadrn 100 viasrc 100]
+
+    # Rename the cell at once. The generator names cells by a short hash of
+    # their parameters, and on a clash it paints the new device into the
+    # old cell, so two sizes came out as one overlapping cell.
+    set cell [string map {. p} "phases_${model}_w${w}_f${count}_$channel"]
+    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        set generated [magic::gencell_makecell sky130::$model w $w l $l nf $count guard 0 \
+            topc $top botc [expr {!$top}] viagate 0 viadrn 100 viasrc 100]
+        cellname rename $generated $cell
+    }
     set kind [expr {[string match *nfet* $model] ? "n" : "p"}]
     set diffusion [layer_box $cell ${kind}diff]
     set contacts [layer_box $cell ${kind}diffc]
@@ -169,7 +178,6 @@ proc phases::plan_row {items channel rail windows limit} {
     variable devices
     variable device_gap
     variable side_gap
-    variable tap_gap
     variable tap_spacing
     variable row_start
     set x $row_start
@@ -177,8 +185,10 @@ proc phases::plan_row {items channel rail windows limit} {
     set placed {}
     set free {}
     set width 0
+    set marks {}
     foreach item [concat tap $items tap] {
         if {[lindex $item 0] eq "at"} {
+            lappend marks $x
             set x [expr {max($x, [lindex $item 1])}]
             continue
         }
@@ -195,7 +205,7 @@ proc phases::plan_row {items channel rail windows limit} {
         set geometry [make_device [dict get $device model] $finger [dict get $device l] $count $channel]
         set width [expr {max($width, $finger)}]
 
-        # Put the rail on the outer strips where it can go there
+        # Put the rail on the outer strips where the finger count allows
         set drain [dict get $device drain]
         set source [dict get $device source]
         if {$source eq $rail || ($count % 2 == 1 && $drain ne $rail)} {
@@ -212,7 +222,7 @@ proc phases::plan_row {items channel rail windows limit} {
         lassign [dict get $geometry diffusion] left bottom right top
 
         # Move right until no signal strip sits in a stub column
-        set origin [expr {$x + ($sided ? $side_gap : 0) - $left}]
+        set origin [expr {$x + ($sided ? $side_gap - $device_gap : 0) - $left}]
         while 1 {
             set clear 1
             for {set k 0} {$k < [llength $strips]} {incr k} {
@@ -254,13 +264,14 @@ proc phases::plan_row {items channel rail windows limit} {
         if {$clear} {lappend free_columns $fx}
     }
     return [dict create items $placed width $width right $x free $free_columns rail $rail \
-        channel $channel]
+        channel $channel marks $marks]
 }
 
+# Add a tap to a row and return the next free x
 proc phases::place_tap {x placedName freeName lastName} {
     variable tap_gap
     upvar $placedName placed $freeName free $lastName last_tap
-    set tx [grid [expr {$x + $tap_gap + 0.205}]]
+    set tx [grid [expr {$x + 0.1 + 0.205}]]
     lappend placed [dict create type tap x $tx]
     lappend free $tx
     set last_tap $tx
@@ -308,7 +319,7 @@ proc phases::route {pins} {
         foreach upper $pins {
             lassign $upper net_b side_b xb layer_b
             if {$side_b ne "upper" || $net_a eq $net_b || $layer_a ne $layer_b} continue
-            set reach [expr {$layer_a eq "li" ? 0.34 : 0.42}]
+            set reach [expr {$layer_a eq "li" ? 0.34 : 0.45}]
             if {abs($xa - $xb) < $reach && [lsearch -exact [dict get $below $net_b] $net_a] < 0} {
                 dict lappend below $net_b $net_a
             }
@@ -346,10 +357,10 @@ proc phases::route {pins} {
 
 # Draw one row at its channel-side edge
 proc phases::draw_row {row x0 edge direction rail_y track_y} {
-    variable far_edge
     set rail [dict get $row rail]
     set width [dict get $row width]
     set far [expr {$edge - $direction * $width}]
+    set landings {}
     foreach item [dict get $row items] {
         if {[dict get $item type] eq "tap"} {
             set tx [expr {$x0 + [dict get $item x]}]
@@ -420,8 +431,9 @@ proc phases::draw_row {row x0 edge direction rail_y track_y} {
         set ty [dict get $track_y [dict get $item gate]]
         rect li [expr {$gate_x - 0.085}] $near_y [expr {$gate_x + 0.085}] \
             [expr {$ty + $direction * 0.085}]
-        mcon $gate_x $ty
+        lappend landings [list [dict get $item gate] li $gate_x]
     }
+    return $landings
 }
 
 # Bulk tap in a row, strapped to the rail
@@ -459,6 +471,7 @@ proc phases::draw_block {x0 y0 spec} {
 
     # Generate the devices before drawing, since that loads other cells
     set parent [cellname list self]
+    set groups [dict create]
     set limit [dict get $spec finger]
     set windows {lower {} upper {}}
     foreach stub [dict get $spec stubs] {
@@ -467,8 +480,38 @@ proc phases::draw_block {x0 y0 spec} {
         if {$edge in {bottom through}} {dict lappend windows lower $window}
         if {$edge in {top through}} {dict lappend windows upper $window}
     }
-    set lower [plan_row [dict get $spec nmos] up VSS [dict get $windows lower] $limit]
-    set upper [plan_row [dict get $spec pmos] down VDD [dict get $windows upper] $limit]
+
+    # Start each group of gates in both rows at the same x, so that their
+    # nets run straight across the channel
+    set starts [lrepeat [llength [lsearch -all -exact [dict get $spec nmos] |]] 0]
+    while 1 {
+        set rows {}
+        foreach key {nmos pmos} channel {up down} rail {VSS VDD} which {lower upper} {
+            set items {}
+            set index 0
+            foreach item [dict get $spec $key] {
+                if {$item eq "|"} {
+                    lappend items [list at [lindex $starts $index]]
+                    incr index
+                } else {
+                    lappend items $item
+                }
+            }
+            lappend rows [plan_row $items $channel $rail [dict get $windows $which] $limit]
+        }
+        lassign $rows lower upper
+        set next {}
+        foreach a [dict get $lower marks] b [dict get $upper marks] {
+            lappend next [expr {max($a, $b)}]
+        }
+        if {$next eq $starts} break
+        set starts $next
+    }
+    foreach row [list $lower $upper] {
+        if {[dict get $row right] > $slice_width - 5.4} {
+            error "phases: a row runs to [dict get $row right] um, past the stub zone"
+        }
+    }
     dict set lower kind n
     dict set upper kind p
     load $parent
@@ -492,6 +535,7 @@ proc phases::draw_block {x0 y0 spec} {
         set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
         set best ""
         foreach fx [dict get $row free] {
+            if {$fx < 10.0 || $fx > 54.0} continue
             set taken 0
             foreach ux $used {if {abs($ux - $fx) < 0.45} {set taken 1}}
             if {$taken} continue
@@ -529,11 +573,12 @@ proc phases::draw_block {x0 y0 spec} {
     }
 
     # Rows and well
-    draw_row $lower $x0 [expr {$y0 + $lower_edge}] 1 [expr {$y0 + 0.24}] $track_y
-    draw_row $upper $x0 [expr {$y0 + $upper_edge}] -1 [expr {$y0 + $vdd_y}] $track_y
+    set landings [concat \
+        [draw_row $lower $x0 [expr {$y0 + $lower_edge}] 1 [expr {$y0 + 0.24}] $track_y] \
+        [draw_row $upper $x0 [expr {$y0 + $upper_edge}] -1 [expr {$y0 + $vdd_y}] $track_y]]
     set well_left [expr {$x0 + 5.0}]
     set well_right [expr {$x0 + [dict get $upper right] + 0.2}]
-    rect nwell $well_left [expr {$y0 + $upper_edge - 0.2}] $well_right [expr {$y0 + $upper_far + 0.2}]
+    rect nwell $well_left [expr {$y0 + $upper_edge - 0.55}] $well_right [expr {$y0 + $upper_far + 0.55}]
 
     # Tracks, with the pins up and down to them
     dict for {net span} [dict get $routing spans] {
@@ -550,7 +595,33 @@ proc phases::draw_block {x0 y0 spec} {
         set px [expr {$x0 + $x}]
         set start [expr {$side eq "lower" ? $y0 + $lower_edge - 0.18 : $y0 + $upper_edge + 0.18}]
         rect metal2 [expr {$px - 0.1}] $start [expr {$px + 0.1}] $ty
-        track_via1 $px $ty
+        lappend landings [list $net metal2 $px]
+    }
+
+    # Land each pin on its track. Pins of one net closer than a via pitch
+    # share one via, bridged on their own layer.
+    foreach landing [lsort -unique [lsort -real -index 2 $landings]] {
+        lassign $landing net layer x
+        dict lappend groups [list $net $layer] $x
+    }
+    dict for {key xs} $groups {
+        lassign $key net layer
+        set ty [dict get $track_y $net]
+        set last ""
+        foreach x [lsort -real -unique $xs] {
+            if {$last ne "" && $x - $last < 0.5} {
+                if {$layer eq "li"} {
+                    rect li [expr {$last - 0.085}] [expr {$ty - 0.085}] [expr {$x + 0.085}] [expr {$ty + 0.085}]
+                } else {
+                    rect metal2 [expr {$last - 0.16}] [expr {$ty - 0.13}] [expr {$x + 0.16}] [expr {$ty + 0.13}]
+                }
+            } elseif {$layer eq "li"} {
+                mcon $x $ty
+            } else {
+                track_via1 $x $ty
+            }
+            set last $x
+        }
     }
 
     # Stubs to the edges, and feed-throughs
@@ -571,16 +642,44 @@ proc phases::draw_block {x0 y0 spec} {
                 set ya $y0
                 set yb [expr {$y0 + $height}]
             }
+            over {
+                set ya $y0
+                set yb [expr {$y0 + $height}]
+            }
+        }
+
+        # A feed-through over the block rides on metal4, clear of the channel's tracks, and
+        # drops to metal2 at the top edge
+        if {$edge eq "over"} {
+            set drop [expr {$yb - 0.6}]
+            rect metal4 [expr {$px - 0.15}] $ya [expr {$px + 0.15}] [expr {$drop + 0.2}]
+            via3 $px $drop
+            rect metal3 [expr {$px - 0.2}] [expr {$drop - 0.3}] [expr {$px + 0.2}] [expr {$drop + 0.3}]
+            via2 $px $drop
+            rect metal2 [expr {$px - 0.15}] [expr {$drop - 0.2}] [expr {$px + 0.15}] $yb
+            box values [um [expr {$px - 0.15}]] [um [expr {$yb - 0.3}]] [um [expr {$px + 0.15}]] [um $yb]
+            label $net n metal2
+            box values [um [expr {$px - 0.15}]] [um $ya] [um [expr {$px + 0.15}]] [um [expr {$ya + 0.3}]]
+            label $net s metal4
+            dict set stub_pins $net [list metal4 $x 0 $height]
+            continue
         }
         rect metal2 [expr {$px - 0.15}] $ya [expr {$px + 0.15}] $yb
         foreach end {bottom top} {
             if {$edge ne $end && $edge ne "through"} continue
-            set ey [expr {$end eq "bottom" ? $y0 : $y0 + $height}]
-            box values [um [expr {$px - 0.15}]] [um [expr {min($ey, $ey - ($end eq "top") * 0.3 + ($end eq "bottom") * 0.3)}]] \
-                [um [expr {$px + 0.15}]] [um [expr {max($ey, $ey - ($end eq "top") * 0.3 + ($end eq "bottom") * 0.3)}]]
+            if {$end eq "bottom"} {
+                set ly $y0
+            } else {
+                set ly [expr {$y0 + $height - 0.3}]
+            }
+            box values [um [expr {$px - 0.15}]] [um $ly] [um [expr {$px + 0.15}]] [um [expr {$ly + 0.3}]]
             label $net [expr {$end eq "bottom" ? "s" : "n"}] metal2
         }
-        dict set stub_pins $net [list metal2 $x [expr {$edge eq "bottom" ? 0 : $height}]]
+        switch $edge {
+            bottom {dict set stub_pins $net [list metal2 $x 0]}
+            top {dict set stub_pins $net [list metal2 $x $height]}
+            through {dict set stub_pins $net [list metal2 $x 0 $height]}
+        }
     }
 
     # Metal3 lines over the rows, each to both of its lanes
@@ -610,7 +709,7 @@ proc phases::draw_block {x0 y0 spec} {
         rect metal3 $lx1 [expr {$ly - 0.2}] $lx2 [expr {$ly + 0.2}]
         via3 [expr {$x0 + $left}] $ly
         via3 [expr {$x0 + $right}] $ly
-        square $rx $ly 0.05
+        square [expr {$x0 + 20.0}] $ly 0.05
         label $net c metal3
         dict set line_pins $net [list metal3 [expr {$net in [dict get $spec buses] ? 0 : $left}] \
             [grid [expr {$ly - $y0}]]]
@@ -626,11 +725,11 @@ proc phases::draw_block {x0 y0 spec} {
 proc pi::draw {x0 y0} {
     return [phases::draw_block $x0 $y0 {
         finger 4.0
-        nmos {XM0n XM3n XM4n XM5nb XM5na XM6n XM7nc XM7nb XM7na XM8n XM9n
-              XM12n XM11n XM10na XM10nb XM10nc}
-        pmos {XM0p XM3p XM4p XM5pb XM5pa XM6p XM7pc XM7pb XM7pa XM8p XM9p
-              {at 36.0} XM12p XM11p XM10pa XM10pb XM10pc}
-        stubs {{VREF through 32.0} {SMP top 28.4} {SMPB top 29.2} {SHT top 34.8} {SHTB top 35.6}}
+        nmos {XM0n | XM3n | XM4n | XM5nb XM5na | XM6n | XM7nc XM7nb XM7na | XM8n | XM9n |
+              XM12n | XM11n | XM10na XM10nb XM10nc}
+        pmos {XM0p | XM3p | XM4p | XM5pb XM5pa | XM6p | XM7pc XM7pb XM7pa | XM8p | XM9p |
+              XM12p | XM11p | XM10pa XM10pb XM10pc}
+        stubs {{VREF over 32.0} {SMP top 28.4} {SMPB top 29.2} {SHT top 34.8} {SHTB top 35.6}}
         lines {{CCLK lower} {PD lower}}
         buses {CCLK PD}
     }]
@@ -640,12 +739,12 @@ proc pi::draw {x0 y0} {
 proc pl::draw {x0 y0} {
     return [phases::draw_block $x0 $y0 {
         finger 4.0
-        nmos {XM1n XM2n XM13n XM14n XM15nc XM15nb XM15na XM16n
-              XM31n XM26nb XM26na XM29n XM30n XM27n XM28n
-              XM17n XM18n XM19n XM20n XM21n XM22n XM23na XM23nb XM24n XM25n}
-        pmos {XM1p XM2p XM13p XM14p XM15pb XM15pa XM15pc XM16p
-              XM31p XM26pb XM26pa XM29p XM30p XM27p XM28p
-              XM17p XM18p XM19p XM20p XM21p XM22p XM23pa XM23pb XM24p XM25p}
+        nmos {XM1n | XM2n | XM13n | XM14n | XM15nc XM15nb XM15na | XM16n |
+              XM31n | XM26nb XM26na | XM29n | XM30n | XM27n | XM28n |
+              XM17n | XM18n | XM19n | XM20n | XM21n | XM22n | XM23na XM23nb | XM24n | XM25n}
+        pmos {XM1p | XM2p | XM13p | XM14p | XM15pb XM15pa XM15pc | XM16p |
+              XM31p | XM26pb XM26pa | XM29p | XM30p | XM27p | XM28p |
+              XM17p | XM18p | XM19p | XM20p | XM21p | XM22p | XM23pa XM23pb | XM24p | XM25p}
         stubs {{Q through 32.0} {LATB bottom 29.6} {LAT bottom 30.4} {ST bottom 33.6} {STB bottom 34.4}}
         lines {{CCLK lower} {PD lower} {AZ upper} {AZB upper} {EQ upper} {EQB upper}}
         buses {}

@@ -10,12 +10,12 @@
 # follower's small-signal gain at tt, both from the gm_split bench.
 namespace eval slice_design {
     variable values {
-        cp1            117e-15
-        clatch         38e-15
-        coc            137e-15
+        cp1            90e-15
+        clatch         41e-15
+        coc            141e-15
         vin            5e-3
         vpass          40e-3
-        gm_total       2.14e-3
+        gm_total       2.135e-3
         autozero_min   1.39e-9
         gm_scale_min   0.69
         amplify_tt     2.05e-9

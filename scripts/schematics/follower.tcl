@@ -14,9 +14,10 @@ sch::pins {
 }
 
 # Place the followers and their sinks
-sch::mos nfet_01v8_lvt M1 12 0.15 2 VDD INP OUTP VSS "gm3 of the split, 0.18 mS at 10 uA"
+sch::mos nfet_01v8_lvt M1 12 0.15 2 VDD INP OUTP VSS "gm3 of the split, 0.22 mS at 10 uA"
 sch::mos nfet_01v8_lvt M2 12 0.15 2 VDD INN OUTN VSS "matches M1"
-sch::mos nfet_01v8 M3 3.2 0.5 1 OUTP VBN VSS VSS "a tenth of the VBN diode, 10 uA at code 7"
+sch::mos nfet_01v8 M3 3.2 0.5 1 OUTP VBN VSS VSS "a tenth of the VBN diode, 10 uA
+at code 7"
 sch::mos nfet_01v8 M4 3.2 0.5 1 OUTN VBN VSS VSS "matches M3"
 sch::newRow
 

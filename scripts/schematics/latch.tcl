@@ -21,9 +21,11 @@ sch::mos pfet_01v8_hvt M1 22 0.15 2 TAIL LATB VDD VDD "input tail, limits the pa
 overdrive to keep the offset low,
 hvt because it heads the input stage
 in power-down"
-sch::mos pfet_01v8 M2 16 0.2 4 DIN INP TAIL VDD "input pair, area and overdrive
-set by the 12 mV offset budget"
-sch::mos pfet_01v8 M3 16 0.2 4 DIP INN TAIL VDD "matches M2"
+sch::mos pfet_01v8 M2 48 0.2 12 DIN INP TAIL VDD "input pair; its area sets the slice's
+offset (16 seeds at tt: 2.1 mV at W 16,
+1.5 mV at W 48); L 0.2, because at L 0.5
+it barely turns on at ss_cold"
+sch::mos pfet_01v8 M3 48 0.2 12 DIP INN TAIL VDD "matches M2"
 sch::mos nfet_01v8 M4 1 0.15 1 DIN LATB VSS VSS "clears DIN while LAT is low"
 sch::mos nfet_01v8 M5 1 0.15 1 DIP LATB VSS VSS "matches M4"
 sch::newRow

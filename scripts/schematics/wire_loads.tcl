@@ -5,96 +5,96 @@
 # Values in fF: each net's wire to ground, then the couplings kept between pairs.
 set ::sch::wireLoads {
     phases {
-        AZ 53.1
-        AZB 40.4
-        AZX 35.4
-        CCLK 85.5
-        CKD 12.4
-        CKDN 24.7
-        CKN 11.7
-        CKNA 16.2
-        CKP 18.1
-        DECIDED 11.5
-        DECIDEDB 18.1
-        EQ 46.8
-        EQB 60.3
-        EQUALB 12.7
-        EQUALED 17.9
-        EQX 17.0
-        LAT 45.5
-        LATB 32.8
-        OPENB 11.0
-        OPENED 15.4
-        PD 21.4
-        PDB 71.2
-        PULLUP15 22.1
-        SHT 31.0
-        SHTB 31.2
-        SHTX 23.2
-        SKEWB 11.3
-        SKEWED 12.1
-        SMP 28.7
-        SMPB 27.8
-        SMPX 19.0
-        ST 29.7
-        STACK10 6.8
-        STACK15 2.6
-        STACK23 9.9
-        STACK26 1.8
-        STACK5 2.6
-        STACK7 4.6
-        STACKC10 5.8
-        STACKC7 4.7
-        STB 22.7
-        STROBEHOLD 11.9
-        STROBEHOLDB 17.3
+        AZ 46.9
+        AZB 54.7
+        AZX 10.5
+        CCLK 33.2
+        CKD 6.2
+        CKDN 12.9
+        CKN 3.3
+        CKNA 4.8
+        CKP 8.0
+        DECIDED 2.8
+        DECIDEDB 6.8
+        EQ 51.4
+        EQB 43.2
+        EQUALB 3.0
+        EQUALED 6.5
+        EQX 8.2
+        LAT 17.4
+        LATB 11.7
+        OPENB 2.8
+        OPENED 6.8
+        PD 31.8
+        PDB 12.1
+        PULLUP15 10.9
+        SHT 11.9
+        SHTB 13.4
+        SHTX 12.2
+        SKEWB 3.3
+        SKEWED 3.5
+        SMP 11.9
+        SMPB 13.4
+        SMPX 10.2
+        ST 13.3
+        STACK10 5.4
+        STACK15 3.2
+        STACK23 6.4
+        STACK26 1.9
+        STACK5 2.8
+        STACK7 4.9
+        STACKC10 4.2
+        STACKC7 2.7
+        STB 13.5
+        STROBEHOLD 3.2
+        STROBEHOLDB 10.0
     }
     preamp {
-        CMX 42.6
-        FN 30.8
-        FP 28.8
-        GP 18.1
-        HN 13.0
-        HP 13.2
-        OUTN 29.1
-        OUTP 31.8
-        TAIL1 31.0
-        TAIL2 17.4
-        VBC 5.6
+        CMX 44.9
+        FN 19.6
+        FP 18.8
+        GP 12.2
+        HN 14.3
+        HP 14.6
+        OUTN 16.3
+        OUTP 16.2
+        TAIL1 19.0
+        TAIL2 16.9
+        VBC 11.4
         VBN 43.0
-        VBP 15.2
-        VIN 19.3
-        VREF 18.9
-        XN 16.4
-        XP 14.4
+        VBP 23.4
+        VIN 11.5
+        VREF 12.6
+        XN 13.9
+        XP 13.5
     }
     follower {
-        OUTN 16.3
-        OUTP 16.6
+        OUTN 8.0
+        OUTP 7.9
     }
     latch {
-        DECN 21.7
-        DECP 21.1
-        DIN 18.0
-        DIP 17.0
-        FOOT 4.9
-        HOLDN 12.5
-        HOLDP 11.6
-        PULLDOWN13 2.0
-        PULLDOWN14 1.8
-        PULLDOWN15 1.6
-        PULLDOWN16 1.3
-        PULLUP13 2.5
-        PULLUP14 2.3
-        PULLUP15 1.7
-        PULLUP16 1.4
-        Q 20.3
-        TAIL 24.3
+        DECN 9.7
+        DECP 9.6
+        DIN 13.1
+        DIP 13.3
+        FOOT 4.4
+        HOLDN 5.4
+        HOLDP 4.7
+        PULLDOWN13 0.3
+        PULLDOWN14 0.3
+        PULLDOWN15 0.3
+        PULLDOWN16 0.3
+        PULLUP13 0.6
+        PULLUP14 0.6
+        PULLUP15 0.4
+        PULLUP16 0.4
+        Q 4.6
+        TAIL 29.0
     }
 }
 set ::sch::wireCouplings {
     phases {}
-    preamp {{OUTP OUTN 10.0} {HP HN 2.9}}
-    follower {{OUTP OUTN 4.8}}
+    preamp {{OUTP OUTN 3.7} {HP HN 0.1}}
+    follower {{OUTP OUTN 1.0}}
     latch {}
 }
