@@ -181,7 +181,7 @@ RESIDUAL_CORNERS := tt ss_cold ss_hot
 residual: all
 	@mkdir -p build/residual
 	@for corner in $(RESIDUAL_CORNERS); do echo $$corner; done | xargs -P 3 -n 1 sh -c \
-	    '$(SIGNOFF) sim sweeps/residual.toml residual --corner $$0 --out build/residual/$$0 \
+	    '$(SIGNOFF) sim signoff/ravslice.toml residual --corner $$0 --out build/residual/$$0 \
 	        > build/residual/$$0.log 2>&1; echo "$$0: $$(head -1 build/residual/$$0.log)"'
 
 # Active power at tt and the top code, split by block, for the design notes

@@ -77,6 +77,40 @@ foreach k $taps {
 ::spice::stop $session
 puts "slices_s = [elapsed $stage]"
 
+# Measure what the other six slices' input switches do to VIN
+# When the input switches close, each gm1 input gate comes from its own tap onto VIN, so VIN
+# is kicked through its 200 ohm source by the sum of the other taps' distance from it. With
+# VIN held at the lowest tap the kick is largest; its mean over the amplify phase, scaled by
+# each level's own sum of distances, is the shift that seven slices on one input give each
+# level and a slice alone does not.
+set stage [clock milliseconds]
+set kickWarmup 3
+set deck [core_deck "ravslice model kickback" $taps 2 $period $kickWarmup $code]
+set deckPath [file join $dir model_kick.sp]
+write_deck $deckPath $deck
+set session [::spice::start $deckPath [file join $dir model_kick.log]]
+set low [ideal_tap 1]
+::spice::send $session "alterparam s0=$low"
+::spice::send $session "alterparam s1=$low"
+::spice::send $session "save v(vin) v(xslice4.smp) v(xslice4.lat)"
+::spice::send $session reset
+set edge [sample_edge 0 $period $kickWarmup]
+::spice::transient $session $coreStep [format %.4gn [expr {$edge + $period}]]
+set from [format %.4gn [expr {$edge - 0.5 * $period}]]
+set opened [measure $session kick_on "when v(xslice4.smp)=[expr {0.5 * $vdd}] rise=1 from=$from"]
+set strobe [measure $session kick_strobe "when v(xslice4.lat)=[expr {0.5 * $vdd}] rise=1 from=[format %.6g $opened]"]
+set mean [measure $session kick_mean "avg v(vin) from=[format %.6g $opened] to=[format %.6g $strobe]"]
+::spice::stop $session
+puts [format "# kickback: VIN %.3f mV above the lowest tap over a %.2f ns amplify phase" \
+    [expr {1000.0 * ($mean - $low)}] [expr {1e9 * ($strobe - $opened)}]]
+set shifted {}
+foreach k $taps offset $offsets shift [::model::kick_shifts $tapVolts $low $mean] {
+    puts [format "slice%d_kick_mv = %.3f" $k $shift]
+    lappend shifted [expr {$offset + $shift}]
+}
+set offsets $shifted
+puts "kick_s = [elapsed $stage]"
+
 # Time the bias lines after PD falls
 # The core deck is reused with PD falling at 5 ns and CCLK held low, as the control holds it
 # until the bias has settled. Each line must come within 1 % and 10 mV of its running level.
@@ -133,7 +167,7 @@ set stage [clock milliseconds]
 set parameters [file join $dir model_parameters.txt]
 ::model::write_parameters $parameters \
     [list "Model parameters written by benches/model.tcl at corner $corner" \
-        "Taps from the ladder in DC, offsets from one slice at each tap, nominal devices" \
+        "Taps from the ladder in DC, offsets from one slice at each tap and the other slices' kickback, nominal devices" \
         "sigma_mv 0 gives the nominal levels"] \
     $tapVolts [dict create $code $offsets] $settles 0
 set modelLevels [::model::levels $root $dir $parameters $code]

@@ -649,3 +649,32 @@ slice undecided at its read time, and ``slice_decision`` on the extraction made 
 decisions there. W 32 L 0.3, and W 64 L 0.5 with twice the tail, left slices undecided
 too. The pair is now W 48 L 0.2, which decides at every corner and gives 1.47, 1.63 and
 1.95 mV at tt, ss_cold and ss_hot over 16 seeds (W 64 L 0.2 gave 1.44 mV at tt).
+
+The compact slice
+-----------------
+
+The column slice was 402 um tall, put about 1 pF of phase wiring on each slice and about
+42 fF of wire on each preamplifier output, and was wired by a channel router. It is
+redrawn as four blocks, each placed and wired by coordinates in its own script, 64 um wide
+and 129.85 um tall (8310 um2 against 18612 um2). Four things failed on the way:
+
+- The device generator names a cell by a short hash of its parameters, and on a clash it
+  paints the new device into the old cell. Two sizes of one block came out as one
+  overlapping cell, and the blocks could overwrite each other's devices in the one Magic
+  session. Each block now renames every generated cell at once.
+- The first preamplifier cut put the capacitor row between the gain devices and the loads,
+  so each output spanned it: 54 fF of wire on each output and 13.7 fF between them. Moving
+  the capacitors below the gm2 row and drawing the loads, gm2, the sense followers and the
+  switches in shared diffusion around two output risers brought that to 20 fF and 3.7 fF.
+  About 14 fF of each output lies inside the device cells, so the 15 fF budget is missed.
+- CCLK and PD first ran from the lower phase block to the upper one in lanes at both
+  edges, which put 66 fF on CCLK. Each phase block now has its own CCLK and PD buses, which
+  the macro joins; CCLK carries 33 fF.
+- The VREF feed-through crossed the lower phase block on metal2 beside the SHT drivers:
+  0.55 fF from SHTX onto gm1's reference gate and none onto its input gate, against a
+  0.2 fF budget for the difference. VREF now crosses that block on metal4 (0.168 fF).
+
+The phase wiring is 516 fF a slice against its 400 fF budget, of which the auto-zero and
+equalise lines carry about 200 fF: their lanes run from the phase block above the latch
+down to the preamplifier's switch row, 65 um on each side, 0.8 um apart. Shorter lanes
+need the switch row at the top of the preamplifier, which the output cluster holds now.

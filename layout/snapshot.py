@@ -15,10 +15,10 @@ except NameError:
 
 layer_properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout",
                                 "tech", "sky130A.lyp")
-width_px = 1600
+width_px = 700
 shown = {"nwell", "diff", "tap", "poly", "li1", "met1", "met2", "met3", "met4", "capm"}
 
-# Turn the slice on its side, input at the left
+# Show the slice upright, inputs at the bottom
 print(f"snapshot: reading {gds_path}")
 layout = db.Layout()
 layout.read(gds_path)
@@ -26,7 +26,7 @@ slice_cell = layout.cell("slice")
 if slice_cell is None:
     sys.exit("snapshot: no cell named slice")
 top = layout.create_cell("slice_snapshot")
-top.insert(db.CellInstArray(slice_cell.cell_index(), db.Trans(db.Trans.R270, 0, 0)))
+top.insert(db.CellInstArray(slice_cell.cell_index(), db.Trans(db.Trans.R0, 0, 0)))
 box = top.dbbox()
 height_px = max(1, round(width_px * box.height() / box.width()))
 

@@ -48,7 +48,9 @@ proc deck_head {title {withLogic 0}} {
         lappend lines ".include [file join $root build ctrl ctrl.spice]"
         lappend lines ".include [file join $root spice ravslice.spice]"
     }
-    lappend lines ".option method=gear"
+    # Take KLU with trapezoidal integration: it took about half the CPU time of Sparse with gear
+    # on the analog core, and every bench gave the same verdicts at both settings
+    lappend lines ".option method=trap klu"
     return $lines
 }
 

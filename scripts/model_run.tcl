@@ -112,3 +112,32 @@ proc ::model::ramp {root dir parameters seed} {
     close $channel
     return $pairs
 }
+
+# Shift of each level, in mV, from the other slices' kick on VIN
+# mean is VIN's mean over the amplify phase with the input held at low; the kick scales with
+# the sum of the other taps' distance from the input, so each level moves by that sum at its
+# own tap times the measured kick a volt, the other way.
+proc ::model::kick_shifts {taps low mean} {
+    foreach value [concat $taps [list $low $mean]] {
+        if {![string is double -strict $value]} {
+            error "model: kick input '$value' is not a number"
+        }
+    }
+    set spread 0.0
+    foreach volts $taps {
+        set spread [expr {$spread + $volts - $low}]
+    }
+    if {!($spread > 0)} {
+        error "model: the taps do not lie above the held input"
+    }
+    set kick [expr {($mean - $low) / $spread}]
+    set shifts {}
+    foreach volts $taps {
+        set others 0.0
+        foreach other $taps {
+            set others [expr {$others + $other - $volts}]
+        }
+        lappend shifts [expr {-1000.0 * $kick * $others}]
+    }
+    return $shifts
+}

@@ -85,5 +85,17 @@ set result [::levels::worst {1 2 3} {0.8400 0.8600 0.8800} {0.8407 0.8588 0.8800
 check "0.7 mV at slice 1 loses to 1.2 mV at slice 2" {[dict get $result tap] == 2 && [close_to [dict get $result worst_mv] 1.2 1e-9]}
 check_error "a transistor level missing" {::levels::worst {1 2} {0.84 0.86} {0.84}} "*levels and 1 taps*"
 
+puts "kick shifts with a known answer"
+# Taps 0.84 to 0.96 V and the input held at 0.82 V: the taps lie 0.56 V above it in all, so
+# a 5.6 mV kick is 10 mV a volt; level 1 has 0.42 V of others above it and level 7 0.42 V below.
+set shifts [::model::kick_shifts {0.84 0.86 0.88 0.90 0.92 0.94 0.96} 0.82 0.8256]
+check "level 1 moves down 4.2 mV" {[close_to [lindex $shifts 0] -4.2 1e-9]}
+check "level 4 stays" {[close_to [lindex $shifts 3] 0.0 1e-9]}
+check "level 7 moves up 4.2 mV" {[close_to [lindex $shifts 6] 4.2 1e-9]}
+check "a kick below the input moves the levels the other way" \
+    {[close_to [lindex [::model::kick_shifts {0.84 0.86 0.88 0.90 0.92 0.94 0.96} 0.82 0.8144] 0] 4.2 1e-9]}
+check_error "garbled mean" {::model::kick_shifts {0.84 0.86} 0.82 none} "*not a number*"
+check_error "taps below the input" {::model::kick_shifts {0.80 0.81} 0.82 0.83} "*do not lie above*"
+
 file delete -force $work
 finish

@@ -129,60 +129,47 @@ VIN 1.2 ns after its clock falls, sooner after the strobe than the other benches
 
 ## The drawn slice
 
-![The drawn slice, rotated: input and tap switch drivers at the left end, then the input switches; auto-zero, equalise and strobe drivers at the right end](doc/slice_layout.png)
+![The drawn slice, upright: input and tap switch drivers at the bottom, then the preamplifier, the follower and latch, and the strobe, equalise and auto-zero drivers at the top](doc/slice_layout.png)
 
-`layout/slice.tcl` draws one slice in Magic from the kit's device generators and wires it
-from the connectivity of the slice's LVS netlist, so a change of a leaf schematic is drawn
-again by `make all`. The floorplan is one column from the input switches through the gm1
-and gm2 pairs, the hold capacitors, the loads, the CMFB, the follower and the latch to the
-phase drivers. The drivers of the input and tap switches sit below the input switches,
-at the foot of the column, so that their lines stay short; the equalise, auto-zero and
-strobe drivers sit above the latch, so that nothing that switches after the strobe lies
-between the preamplifier's outputs and the latch (design notes, "Active power over its
-limit after the phase wiring"). The capacitor rows start right of the preamplifier's
-pins, so the output risers run beside them, and the fingers on the outputs turn so that
-abutting fingers share a net (design notes, "Output wiring shortened"). The gm1 and gm2
-pairs are common-centroid with dummies at both ends, the two hold capacitors sit side by
-side, and the PMOS loads are interdigitated. VIN, VREF, CCLK, PD, VBN, VBP, VBC, Q and the
-supplies are labelled on metal at the slice's edges, so seven slices abut at one pitch. The plot is written by `make layout-snapshot`
-(`layout/snapshot.py`, KLayout), because Magic without a display draws only contacts.
+`layout/slice.tcl` stacks four blocks, each drawn by a Tcl script of its own from the
+kit's device generators and wired by coordinates: the input and tap switch drivers
+(`layout/phases.tcl`, block PI) at the bottom, the preamplifier core (`layout/preamp.tcl`)
+above them, the follower and latch (`layout/latch.tcl`) above that, and the strobe,
+equalise and auto-zero drivers (`layout/phases.tcl`, block PL) at the top. Device sizes
+come from the leaves' LVS netlists, so a resize is drawn again by `make layout`; the
+placement and the wires are the scripts' own. The slice is 64 µm wide and mirror-symmetric
+about the line between the preamplifier's outputs: the gm1 pair is common-centroid with
+dummies, the hold capacitors sit side by side under a grounded metal5 shield, and every
+device on an output sits in one cluster around two short risers. The gm2 pair and the
+loads are split by side rather than interleaved, because that kept about 1 fF off each
+output, and their mismatch is stored by the auto-zero. The latch's input pair is a
+cross-quad with dummies. The auto-zero and equalise lines reach the preamplifier from the
+phase block above the latch through metal4 lanes at both edges of the slice, so they
+cross both halves alike, and nothing that switches after the strobe lies between the
+preamplifier's outputs and the latch. VIN, VBN, VBP and VBC run across the slice on metal3,
+CCLK and PD run across it twice (under each phase block), and the macro joins the two
+(`joined` in `signoff/slice.toml`). VREF enters at the bottom edge on metal4 and Q leaves
+at the top edge, so seven slices abut at one pitch.
 
-`signoff run signoff/slice.toml` on this release's layout (in the CI run of commit 7b3b56e)
-ended SIGNOFF PASS:
+`make layout-report` extracts the slice and prints its wiring budgets. On this release's
+layout it gives:
 
-| check | result |
-|---|---|
-| DRC (KLayout deck of the kit) | pass |
-| LVS (netgen, against the leaves' LVS netlists) | pass |
-| extraction | wire capacitance only (parasitics "c") |
-| area | 18612 µm² (46.30 × 401.99 µm) |
-| slice_decision, extracted, 4 corners | 0 wrong or late decisions at each |
-| planted circuit fault `latch_coupling_enable` | caught by `slice_decision` |
-| planted layout fault `slice_mim_via` | caught by LVS |
+| budget | limit | drawn |
+|---|---|---|
+| wire on OUTP, OUTN | 15 fF | 19.9, 20.0 fF (missed) |
+| OUTP less OUTN | 1 fF | 0.13 fF |
+| switching lines onto GP against VREF | 0.2 fF | 0.168 fF (SHT) |
+| switching lines onto OUTP against OUTN | 0.2 fF | 0.107 fF (EQB) |
+| switching lines onto HP against HN | 0.05 fF | 0.003 fF (AZB) |
+| phase wiring a slice | 400 fF | 516 fF (missed) |
 
-The circuit fault swaps the enables of the latch's coupling tri-states in the latch's
-schematic generator. It was aimed at the macro's `conv` run in the first release and now
-at `slice_decision`, which is the shortest bench that sees the storage latch. The layout
-fault leaves out the via3 of the metal4 pin stack, which opens every MIM capacitor.
+About 14 fF of each output's 20 fF lies inside the device cells, and the lanes of the
+four auto-zero and equalise lines carry about 200 fF of the phase wiring. Both misses are
+in the design notes, "The compact slice". `make wire-loads` writes every net's extracted
+wire into the leaf schematics (`scripts/wire_loads.tcl`, generated file
+`scripts/schematics/wire_loads.tcl`), so the schematic benches see the drawn wiring.
 
-The extracted slice is not yet used by the macro's benches. A sign-off run with it in
-all seven positions (before the output routing fix) gave an offset sigma of about
-4.5 mV at tt, seven wrong decisions in the overdrive pattern at tt and level searches
-that left their brackets, and its `conv` runs passed their 30 minute limit at every
-corner. On this release's layout, 96 mismatch seeds on the extracted slice at tt
-(`signoff sim offset --samples 96` with the slice listed by its layout in a scratch copy
-of `signoff/ravslice.toml`) give an offset sigma of 2.55 mV, against the 2.5 mV limit
-and 0.88 mV over 40 seeds on the schematic. The preamplifier's auto-zero and amplify
-phases do not settle with the drawn output wiring (design notes, "Extracted offset limited
-by the preamplifier's settling"). A third attempt measured how much of a known
-preamplifier offset the auto-zero removes: on the extraction 32.6 % of it remains at tt,
-against 10.5 % on the schematic, and the gain at the strobe falls from 15.6 to 8.6. The
-sizes that would bring the extracted offset under its limit at ss_hot need about 0.4 to
-0.7 mW more at the top code, which the 12 mW limit does not leave (design notes, "What
-the auto-zero leaves on the drawn slice"). The `overdrive` bench on the extraction of an earlier
-layout (commit 9083b6a) gave 0 wrong decisions at tt, and took 386 s against 264 s on the
-schematic. The remaining steps are in `signoff/pending` under `slice_layout`.
-
+SLICE_SIGNOFF_TABLE
 
 ## Trim
 
@@ -310,6 +297,11 @@ Other targets serve the design work and are not run by CI:
 | `signoff sim signoff/ravslice.toml noise --corner tt` | the `.noise` estimate of the preamplifier's input noise |
 | `make preamp-memory` | the preamplifier's switch and memory bench at the four corners |
 | `make layout` | draws the slice into `build/layout/slice.gds` (also part of `make all`) |
+| `make layout-report` | extracts the drawn slice and prints its wiring budgets |
+| `make wire-loads` | writes every slice net's extracted wire into the leaf schematics (`scripts/schematics/wire_loads.tcl`), then rewrites the schematics |
+| `make schematics` | rewrites `blocks/preamp.sch`, `follower.sch`, `latch.sch` and `phases.sch` from their generators |
+| `make residual` | the injected-offset residual and the gain at the strobe at nominal devices, at tt, ss_cold and ss_hot |
+| `make power-split` | the `power` bench at tt with a supply for each block, for the design notes |
 | `make layout-snapshot` | writes `doc/slice_layout.png` from the drawn slice |
 | `make crossings` | the shortest benches at the crossings of supply, temperature and passives, from `crossings/crossings.toml`; figures in `doc/crossings.rst` |
 | `make dnl` | the model's slow ramp, code histogram, DNL and INL, and `doc/dnl.png` |
@@ -380,7 +372,7 @@ so); `pd`, `loops` and `sizing` take no transient step.
 | folder | contents |
 |---|---|
 | `blocks/` | leaf schematics: ladder, preamp, follower, latch, phases, bias |
-| `layout/` | the slice's Magic script and its snapshot script |
+| `layout/` | the slice's Magic script, one script for each of its blocks, and the snapshot script |
 | `crossings/` | the configuration of the crossing corners |
 | `spice/` | the slice and the macro, hand-written above the leaves |
 | `rtl/` | the conversion control in SystemVerilog |
@@ -392,6 +384,7 @@ so); `pd`, `loops` and `sizing` take no transient step.
 | `tests/` | the project's own tests, their cases and the planted faults |
 | `doc/` | design review, design notes and plots |
 
-The schematics `blocks/preamp.sch`, `blocks/latch.sch` and `blocks/phases.sch` are
-written by the scripts of the same name in `scripts/schematics/`. Change the script and
-rerun it (`tclsh scripts/schematics/latch.tcl blocks/latch.sch`).
+The schematics `blocks/preamp.sch`, `blocks/follower.sch`, `blocks/latch.sch` and
+`blocks/phases.sch` are written by the scripts of the same name in `scripts/schematics/`,
+with the wire loads that `make wire-loads` writes from the drawn slice. Change the script
+and run `make schematics`.
