@@ -678,3 +678,73 @@ The phase wiring is 516 fF a slice against its 400 fF budget, of which the auto-
 equalise lines carry about 200 fF: their lanes run from the phase block above the latch
 down to the preamplifier's switch row, 65 um on each side, 0.8 um apart. Shorter lanes
 need the switch row at the top of the preamplifier, which the output cluster holds now.
+
+The model missed the whole core's levels
+----------------------------------------
+
+After the resize the ``model`` bench gave 1.83, 1.92, 2.30 and 2.20 mV at tt, ss_cold,
+ss_hot and ff_hot against its 2 mV limit (``signoff run`` of commit 8cf3a11, Sparse with
+gear), and 2.20, 2.67, 2.48 and 1.83 mV with KLU and trapezoidal integration. At ss_hot
+the core's levels lay 1.45 mV under the model's at taps 1 to 3 and 2.30 mV over it at
+tap 7. The model took each slice's offset from a deck with that slice alone. Three attempts
+were made, each in a scratch copy with ``signoff sim`` of ``model``:
+
+- Each trial of the slice-alone search followed a sample at the tap before it, as in the
+  core's interleaved search: 2.11 mV at ss_hot and 1.83 mV at ff_hot (gear). The input's
+  history is not the cause.
+- Each slice searched with all seven slices present, its samples together: the offsets
+  moved by up to 3.3 mV (ss_hot, tap 6) from the interleaved core's, so the levels of the
+  whole core depend on the input's history by that much, and the model cannot take them
+  from such a run.
+- The taps' mean in the core deck lies 0.2 mV over their DC value at tap 1 and 0.5 to
+  0.6 mV under it at taps 5 to 7, which would widen the miss at tap 7. The ladder's loading
+  is not the cause either.
+
+The cause is the input switches. When they close, each gm1 input gate comes from its own
+tap onto VIN, so VIN is kicked through its 200 ohm source by the sum of the other six
+taps' distance from it: up at the lowest taps, down at the highest, and not at all for a
+slice alone. With VIN held at the lowest tap its mean over the amplify phase lies 2.7 to
+3.5 mV above the source (the ``model`` bench's new kickback run). The model now shifts
+each level by that kick a volt times the sum of the other taps' distance from its own tap
+(``::model::kick_shifts``), and gives 1.92, 1.83, 1.17 and 1.55 mV at tt, ss_cold,
+ss_hot and ff_hot (KLU with trap). The kick itself stays in the circuit: the transition
+error budget gives kickback 1 mV, and the levels row, which sees it, is met with 2.81 mV
+at worst.
+
+KLU with trapezoidal integration
+--------------------------------
+
+The whole ``signoff run signoff/ravslice.toml`` of the redrawn slice took 113.5 CPU
+minutes (user time, 19.7 minutes on 8 cores) with ``.option method=trap klu`` in every
+command bench, where the same run with Sparse and gear had run ``conv`` alone for 19 to
+21 minutes a corner. Every verdict was the same at both settings. Figures that moved:
+levels by up to 0.38 mV (ss_cold 2.44 to 2.06, ss_hot 2.06 to 1.69), offset sigma by
+0.03 mV or less, power 10.643 to 10.654 mW, wake-up by 0.05 to 0.1 ns, start-up by
+0.1 ns, and model_levels by up to 0.75 mV (above). The command benches now take KLU with
+trap; the ``noise`` deck keeps Sparse, because KLU breaks ``.noise``.
+
+The compact slice on its extraction
+-----------------------------------
+
+The extracted slice was put in all seven positions of the macro benches once, with
+``signoff sim`` on a scratch copy of ``signoff/ravslice.toml`` that lists the slice by its
+layout (commit 02dc461, KLU with trap):
+
+==================================  ======  =======  ======  ==============================
+figure                              tt      ss_cold  ss_hot  third release's extraction
+==================================  ======  =======  ======  ==============================
+offset sigma, 40 seeds, code 1      1.49    1.75     2.07    2.71, 2.82, 3.79 mV
+overdrive, wrong decisions          0       0        0       0, 2, 0
+overdrive at 250 MS/s               0       0        0       96 to 98 at ss_hot
+==================================  ======  =======  ======  ==============================
+
+Every seed decided at every corner. The same benches on the slice schematic with the drawn
+wire loads gave 1.27, 1.42 and 1.59 mV (the ``signoff run`` with KLU of "KLU with
+trapezoidal integration"), so the extraction still adds about a quarter to the offset, which the
+schematic's wire loads (each net to ground, and only the output and hold pairs coupled)
+do not carry. The offset is under its limit at every corner but over the 1.5 mV that the
+redraw aimed at, at ss_cold and ss_hot, where the gain at the strobe is lowest: ``make
+residual`` on the schematic gives a residual of 4.1, 1.2 and 4.1 % and a gain of 8.13, 7.59
+and 5.89 at tt, ss_cold and ss_hot (code 1, nominal devices), with nominal offsets of
+-0.53, +0.69 and -0.80 mV. At W 48 L 0.2 the latch's input pair still sets most of what
+is left (design notes, "The latch input pair set the offset").

@@ -19,16 +19,16 @@ a nulled preamplifier.
  slice = preamp ─► follower ─► latch, with phases (local non-overlapping driver)
 ```
 
-This release completes the macro as IP. It adds a real-number SystemVerilog model whose
-parameters come from block runs at each corner, the rest of the control (bubble
-correction, a self-checking logic bench around the model, a reset test and the stock
-OpenROAD flow), and the datasheet, `doc/datasheet.rst`, which is the place to start if
-you integrate the macro. The comparator slice is drawn in Magic and signed off on its
-own: DRC, LVS, extraction and the drawn slice's decision row. The macro's benches still
-simulate the slice from its leaves' xschem netlists, because on the extracted slice the
-auto-zero leaves too much of the preamplifier's offset and the whole-macro runs would take
-CI past its CPU budget (see "The drawn slice" below and the design notes). The control is
-synthesised onto sky130_fd_sc_hd and simulated as the kit's cells.
+The macro is complete as IP: the transistor-level macro with its trim, a real-number
+SystemVerilog model whose parameters come from block runs at each corner, the control with
+its self-checking bench and the stock OpenROAD flow, and the datasheet, `doc/datasheet.rst`,
+which is the place to start if you integrate the macro. In this release the preamplifier
+is sized by its own constant-total-transconductance split at the drawn capacitances, and
+the comparator slice is redrawn compact by four Tcl scripts that place and wire by
+coordinates. The drawn slice is signed off on its own (DRC, LVS, extraction and its
+decision row), and the leaf schematics carry its extracted wire, so the macro's benches,
+which still simulate the slice from its leaves' xschem netlists, see the drawn wiring. The
+control is synthesised onto sky130_fd_sc_hd and simulated as the kit's cells.
 
 ## Results
 
