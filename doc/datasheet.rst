@@ -87,8 +87,8 @@ phase began after the count. The count is set for code 1 at the slowest corner.
 .. image:: wakeup.png
 
 The plot is the first wake-up of the ``conv`` bench at tt, code 1, slice schematic, from
-the CI run of commit c65cf78, drawn by ``make datasheet-plots``. VALID rose 38.0 ns after
-PD fell there, and 37.9 to 38.2 ns at the other corners (row wakeup, limit 50 ns).
+the CI run of commit 86021ad, drawn by ``make datasheet-plots``. VALID rose 38.1 ns after
+PD fell there, and 37.9 to 38.3 ns at the other corners (row wakeup, limit 50 ns).
 
 Bias code and trim
 ------------------
@@ -104,7 +104,7 @@ and ``overdrive`` benches run it before they measure, for example::
     signoff sim signoff/ravslice.toml overdrive --corner tt
 
 which prints the pass vector and the code taken (``trim_code``). The trim returned code 1
-at every corner in the CI run of commit c65cf78.
+at every corner in the CI run of commit 86021ad.
 
 Active power at tt, 200 MS/s, the input swinging across every tap each cycle, from
 ``make power-codes`` (``power`` bench, slice schematic) on commit 8c38652:
@@ -132,38 +132,43 @@ Performance
 -----------
 
 Rows of the specification at every corner, from the ``signoff run`` of
-``signoff/ravslice.toml`` in the CI run of commit c65cf78. The slice is simulated from its
-leaves' xschem netlists (schematic) in every macro bench; ``slice_decision`` runs on the
-drawn and extracted slice. Conversions, levels and overdrive run at the trimmed code 1.
+``signoff/ravslice.toml`` in the CI run of commit 86021ad. The slice is simulated from its
+leaves' xschem netlists (schematic), which carry the drawn slice's extracted wire loads, in
+every macro bench; ``slice_decision`` runs on the drawn and extracted slice. Conversions,
+levels and overdrive run at the trimmed code 1.
 
 =======================  =========================  =====  =======  ======  ======  ==========
 row                      limit                      tt     ss_cold  ss_hot  ff_hot  source
 =======================  =========================  =====  =======  ======  ======  ==========
 function_tt              0 wrong codes              0                               schematic
-function                 0 wrong codes              0      3        1       0       schematic
-levels, mV               7 or less                  1.69   6.19     2.06    3.56    schematic
-offset_sigma, mV         2.5 or less, 40 seeds      0.92   0.87     1.44            schematic
-overdrive                0 wrong decisions          0      1        0       0       schematic
-wakeup, ns               50 or less                 38.0   38.2     38.2    37.9    schematic
-pd_current, uA           2 or less                  0.047  0.046    0.054   0.107   schematic
-power, mW                12 or less                 11.91                           schematic
-cmfb phase margin, deg   45 or more                 67.0   71.5     68.7    63.5    schematic
-autozero phase margin    45 or more                 69.6   71.7     77.6    76.8    schematic
-startup, ns              50 or less                 12.40  16.74    13.67   9.89    schematic
+function                 0 wrong codes              0      0        0       0       schematic
+levels, mV               7 or less                  2.06   2.06     1.69    2.81    schematic
+offset_sigma, mV         2.5 or less, 40 seeds      1.27   1.42     1.59            schematic
+offset_sigma, mV         2.5 or less, 40 seeds      1.49   1.75     2.07            extracted
+overdrive                0 wrong decisions          0      0        0       0       schematic
+wakeup, ns               50 or less                 38.1   38.3     38.3    37.9    schematic
+pd_current, uA           2 or less                  0.047  0.046    0.052   0.095   schematic
+power, mW                12 or less                 10.65                           schematic
+cmfb phase margin, deg   45 or more                 50.8   54.6     51.5    48.4    schematic
+autozero phase margin    45 or more                 73.8   75.9     78.1    78.5    schematic
+startup, ns              50 or less                 25.9   30.5     23.8    22.5    schematic
 slice_decision           0 wrong or late            0      0        0       0       extracted
-overdrive_250 (stretch)  0 wrong decisions                 7        2               schematic
-wakeup_25 (stretch), ns  25 or less                 38.0   38.2     38.2    37.9    schematic
+overdrive_250 (stretch)  0 wrong decisions                 0        0               schematic
+wakeup_25 (stretch), ns  25 or less                 38.1   38.3     38.3    37.9    schematic
 =======================  =========================  =====  =======  ======  ======  ==========
 
-The offset row runs at tt, ss_cold and ss_hot only, and power at tt only. Rows that are
-missed stand in ``signoff/pending`` with their reasons.
+The offset row runs at tt, ss_cold and ss_hot only, and power at tt only. The extracted
+offset row comes from one ``signoff sim`` of ``offset`` with the slice listed by its layout
+in all seven positions (commit 02dc461); the same run of ``overdrive`` made no wrong
+decision at tt, ss_cold and ss_hot at 200 and 250 MS/s. Every row of the specification is
+met; the 25 ns wake-up stretch row is not.
 
 Rows of the model, the logic and the control's layout flow, from the same run:
 
 =======================  =====================  ===========================================
 row                      limit                  result
 =======================  =====================  ===========================================
-model_levels, mV         2 or less              1.83, 1.45, 1.55 and 1.83 at tt, ss_cold, ss_hot and ff_hot (model against the transistors, code 7)
+model_levels, mV         2 or less              1.92, 1.83, 1.17 and 1.55 at tt, ss_cold, ss_hot and ff_hot (model against the transistors, code 7)
 logic_bench              0 failures             0 (Icarus, RTL inside the model)
 logic_reset              0 unknown outputs      0 (Icarus, RTL and gate-level netlist)
 flow_violations          0                      0 (OpenROAD, sky130hd)
@@ -181,18 +186,19 @@ of the same CI run (slice schematic), drawn by ``make datasheet-plots``.
 .. image:: offset_histogram.png
 
 Offset after auto-zero of one slice at code 1 over the 40 seeds of each corner, from the
-``offset`` bench of the same CI run (slice schematic).
+``offset`` bench of the same CI run (slice schematic). At ss_cold the seeds centre on
++1.97 mV, the slice's systematic offset there (+0.46 mV at tt, -0.06 mV at ss_hot).
 
 Noise
 -----
 
 ngspice has no periodic noise analysis, so the input noise is an estimate. The ``noise``
 bench holds the preamplifier with its input and auto-zero switches closed at bias code 1
-and runs ``.noise`` from VIN to the differential output. At tt it gives 13.7 nV per root Hz
-at 100 MHz (14.7 at 1 MHz). Over the noise bandwidth of a 2 ns integration, 1/(2 x 2 ns) =
-250 MHz, that is about 0.22 mV rms referred to VIN, an estimate that leaves out the
+and runs ``.noise`` from VIN to the differential output. At tt it gives 16.7 nV per root Hz
+at 100 MHz (17.7 at 1 MHz). Over the noise bandwidth of a 2 ns integration, 1/(2 x 2 ns) =
+250 MHz, that is about 0.26 mV rms referred to VIN, an estimate that leaves out the
 follower, the latch and the hold capacitors' kT/C (``signoff sim signoff/ravslice.toml
-noise --corner tt`` on commit 8c38652, slice schematic).
+noise --corner tt`` on commit 86021ad, slice schematic).
 
 Linearity
 ---------
@@ -213,32 +219,38 @@ slice's systematic offset at the bias code and corner, plus a fixed-seed draw fr
 offset sigma. A sample decides unknown until the bias lines have settled after PD falls,
 and the control's own timing sets the latency and VALID. Its parameters come from a text
 file that the ``model`` bench writes at each corner from block runs (the ladder's taps,
-one slice's threshold at each tap position at code 7, the bias lines' settling after PD
-falls), passed to the model as the ``PARAMETERS`` parameter or through a macro as the
-project's harnesses do. The ``model`` bench compares the model's levels with those of the
-whole analog core at code 7 (row model_levels, within 2 mV); it gave 1.83, 1.45, 1.55 and
-1.83 mV at tt, ss_cold, ss_hot and ff_hot in the CI run of commit c65cf78 (slice
-schematic). The model leaves out the shift of about 1.5 to 1.8 mV
-that seven slices on one input give the end taps.
+one slice's threshold at each tap position at code 7, the kick that the seven slices'
+input switches give VIN with the input held at the lowest tap, the bias lines' settling
+after PD falls), passed to the model as the ``PARAMETERS`` parameter or through a macro as
+the project's harnesses do. The kick moves each level by the sum of the other taps'
+distance from its own tap times the kick a volt: about -3 mV at tap 1 and +3 mV at tap 7.
+The ``model`` bench compares the model's levels with those of the whole analog core at
+code 7 (row model_levels, within 2 mV); it gave 1.92, 1.83, 1.17 and 1.55 mV at tt,
+ss_cold, ss_hot and ff_hot in the CI run of commit 86021ad (slice schematic).
 
 Layout
 ------
 
 .. image:: slice_layout.png
 
-One slice is drawn in Magic by ``layout/slice.tcl`` (46.30 x 401.99 um, 18612 um2) and
-signed off in ``signoff/slice.toml``: DRC and LVS pass, and ``slice_decision`` makes no
-wrong or late decision on its extraction at any corner. Seven slices abut at one pitch and
-share VIN, CCLK, PD and the bias lines along the slice's long edges.
+One slice is drawn in Magic (64.00 x 129.85 um, 8310 um2) by ``layout/slice.tcl`` from four
+block scripts that place and wire by coordinates, and signed off in ``signoff/slice.toml``:
+DRC and LVS pass, and ``slice_decision`` makes no wrong or late decision on its extraction
+at any corner. From the bottom, the slice holds the input and tap switch drivers, the
+preamplifier, the follower and latch, and the strobe, equalise and auto-zero drivers. Seven
+slices abut at one pitch and share VIN, VBN, VBP and VBC along the slice's long edges.
+CCLK and PD cross each slice twice, under each phase block, and must be joined at the edge
+of the slice row. VREF enters at the bottom edge on metal4 and the decision leaves at the
+top edge.
 
 Limitations
 -----------
 
-- The macro benches use the slice schematic. On the extracted slice the preamplifier's
-  auto-zero removes less of its offset (the output wiring slows it), and the offset sigma
-  is close to its 2.5 mV limit. The extraction also makes the macro runs too slow for the
-  project's CI budget.
-- At ss_cold and ss_hot the ``conv`` bench makes 3 and 1 wrong codes, each a 5 mV sample
-  after an opposite full-scale one, and the overdrive pattern makes one wrong decision at
-  ss_cold.
-- The 250 MS/s stretch rows and the 25 ns wake-up stretch row are not met.
+- The macro benches simulate the slice schematic, which carries the drawn slice's
+  extracted wire loads. On the extraction in all seven positions the offset sigma is
+  1.49, 1.75 and 2.07 mV at tt, ss_cold and ss_hot (40 seeds), against 1.27, 1.42 and
+  1.59 mV on the schematic.
+- The seven slices kick VIN through its 200 ohm source when their input switches close,
+  which moves the end levels by about 3 mV against a slice alone; the levels row, which
+  sees it, is met.
+- The 25 ns wake-up stretch row is not met.

@@ -605,9 +605,14 @@ capacitances. On the third release it gives 413 %. The slice now follows the spl
 The static current a slice stays about the same. M is the number of the split's own
 time constants (Cp1 + Coc)/gm2 that fit in the shortest auto-zero phase (1.39 ns, ss_hot),
 with gm2 scaled to that corner and code 1 (0.69 of its tt, code 7 value, from
-``gm_split`` run there); it settles at about 4. ``gm_split`` now gives 8.3 % (gm1 +8.3 %,
-gm2 -7.3 %, gm3 +1.1 %) at the drawn capacitances of the compact slice (Cp1 90 fF,
-Coc 141 fF, CLatch 70 fF).
+``gm_split`` run there); it settles at about 4.3. ``gm_split`` now gives 8.3 % (gm1
++8.3 %, gm2 -7.3 %, gm3 +1.2 %) at the drawn capacitances of the compact slice (Cp1 90 fF,
+Coc 141 fF, CLatch 41 fF), in the CI run of commit 86021ad. From the split, the sizing
+bench predicts a gain at the strobe of 16.0 at tt and code 7 and 9.9 at ss_hot and code 1
+(``gm_split`` gives 17.4 from the built circuit at tt); ``make residual`` measures 8.1 at
+tt and 5.9 at ss_hot, both at code 1. The prediction counts only gm1 integrating onto Cp1
+less the follower's lag, and leaves out the outputs' own resistance and the settling of
+gm1's gate after the input switch closes.
 
 The planted fault ``follower_old_current`` puts the followers back at 50 uA, and
 ``gm_split`` gives 310.8 % with it.

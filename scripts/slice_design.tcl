@@ -16,10 +16,10 @@ namespace eval slice_design {
         vin            5e-3
         vpass          40e-3
         gm_total       2.135e-3
-        autozero_min   1.39e-9
+        autozero_min   1.72e-9
         gm_scale_min   0.69
-        amplify_tt     2.05e-9
-        amplify_ss_hot 1.95e-9
+        amplify_tt     2.18e-9
+        amplify_ss_hot 2.10e-9
         follower_gain  0.88
     }
 }

@@ -118,7 +118,9 @@ fet n M20n 1.5 0.15 EQUALED EQUALB VSS "resets at once"
 fet p M20p 2.5 0.15 EQUALED EQUALB VDD "second half of the EQ width"
 fet n M21n 0.42 0.15 OPENB EQUALED VSS "EQ to AZ non-overlap"
 fet p M21p 2.0 0.15 OPENB EQUALED VDD "resets at once"
-inv 22 OPENB OPENED 1.0 3.0 "restores the edge into M26"
+inv 22 OPENB OPENED 1.0 1.5 "restores the edge into M26; PMOS
+at W 1.5 holds auto-zero back until
+the equalise has ended at ff_hot"
 sch::newRow
 
 # Form the equalise pulse
@@ -142,10 +144,11 @@ fet n M26nb 3.0 0.15 STACK26 CKNA VSS "series pair of M26na"
 fet p M26pa 2.0 0.15 AZX OPENED VDD "pull-up of M26na"
 fet p M26pb 12.0 0.15 AZX CKNA VDD "opens auto-zero at the CCLK rise,
 ahead of SHT"
-inv 27 AZX AZ 4.0 10.0 "drives the auto-zero NMOS; PMOS
-sets the EQ to AZ gap"
+inv 27 AZX AZ 8.0 10.0 "drives the auto-zero NMOS; PMOS
+sets the EQ to AZ gap, NMOS W 8 ends
+auto-zero ahead of SHT at ff_hot"
 sch::newRow
-inv 28 AZ AZB 2.0 12.0 "PMOS opens the auto-zero PMOS
+inv 28 AZ AZB 2.0 16.0 "PMOS opens the auto-zero PMOS
 ahead of SHT"
 inv 29 AZX ST 0.84 2.35 "storage latch enable"
 inv 30 ST STB 0.84 2.35 "complement enable"

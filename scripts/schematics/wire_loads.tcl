@@ -5,26 +5,26 @@
 # Values in fF: each net's wire to ground, then the couplings kept between pairs.
 set ::sch::wireLoads {
     phases {
-        AZ 46.9
-        AZB 54.7
-        AZX 10.5
-        CCLK 33.2
+        AZ 47.4
+        AZB 54.8
+        AZX 11.5
+        CCLK 33.3
         CKD 6.2
         CKDN 12.9
         CKN 3.3
         CKNA 4.8
         CKP 8.0
         DECIDED 2.8
-        DECIDEDB 6.8
+        DECIDEDB 6.9
         EQ 51.4
         EQB 43.2
-        EQUALB 3.0
-        EQUALED 6.5
-        EQX 8.2
+        EQUALB 3.1
+        EQUALED 6.6
+        EQX 7.9
         LAT 17.4
-        LATB 11.7
+        LATB 11.8
         OPENB 2.8
-        OPENED 6.8
+        OPENED 6.3
         PD 31.8
         PDB 12.1
         PULLUP15 10.9
@@ -39,13 +39,13 @@ set ::sch::wireLoads {
         ST 13.3
         STACK10 5.4
         STACK15 3.2
-        STACK23 6.4
+        STACK23 6.0
         STACK26 1.9
         STACK5 2.8
         STACK7 4.9
         STACKC10 4.2
         STACKC7 2.7
-        STB 13.5
+        STB 13.4
         STROBEHOLD 3.2
         STROBEHOLDB 10.0
     }

@@ -33,30 +33,27 @@ control is synthesised onto sky130_fd_sc_hd and simulated as the kit's cells.
 ## Results
 
 The figures below come from the `signoff run signoff/ravslice.toml` that `.ci/run` made on
-a clean clone of commit c65cf78, with the slice simulated from its leaves' xschem
-netlists, the control as the kit's cells, and every conversion, level and overdrive run
-at the code that its own trim returned (code 1 at every corner). The `slice_decision`
-row comes from the `signoff run signoff/slice.toml` of the same CI run, on the drawn and
-extracted slice. The first ended SIGNOFF OPEN and the second SIGNOFF PASS. Rows that are
-missed stand in `signoff/pending` with their reasons. The CI runs of commits 37ca6a1 and
-861a9ec, before the offset search and the model bench's warm-up were shortened, gave the
-same figures except offset_sigma (0.88, 0.88 and 1.42 mV) and model_levels at ss_cold
-(1.55 mV). The datasheet, `doc/datasheet.rst`, gives the figures with the plots.
+a clean clone of commit 86021ad, with the slice simulated from its leaves' xschem netlists
+(which carry the drawn slice's extracted wire loads), the control as the kit's cells, and
+every conversion, level and overdrive run at the code that its own trim returned (code 1
+at every corner). The `slice_decision` row comes from the `signoff run signoff/slice.toml`
+of the same CI run, on the drawn and extracted slice. Both ended SIGNOFF PASS. The
+datasheet, `doc/datasheet.rst`, gives the figures with the plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function_tt | 0 wrong codes | 0 | | | | met |
-| function | 0 wrong codes | 0 | 3 | 1 | 0 | missed |
-| levels | 7 mV or less | 1.69 | 6.19 | 2.06 | 3.56 | met |
-| offset_sigma | 2.5 mV or less, 40 seeds | 0.92 | 0.87 | 1.44 | | met |
-| overdrive | 0 wrong decisions | 0 | 1 | 0 | 0 | missed |
-| wakeup | 50 ns or less | 38.0 | 38.2 | 38.2 | 37.9 | met |
-| pd_current | 2 µA or less | 0.047 | 0.046 | 0.054 | 0.107 | met |
-| power | 12 mW or less | 11.91 | | | | met |
-| model_levels (model against transistors, code 7) | 2 mV or less | 1.83 | 1.45 | 1.55 | 1.83 | met |
-| cmfb_phase_margin | 45 deg or more | 67.0 | 71.5 | 68.7 | 63.5 | met |
-| autozero_phase_margin | 45 deg or more | 69.6 | 71.7 | 77.6 | 76.8 | met |
-| startup | 50 ns or less | 12.40 | 16.74 | 13.67 | 9.89 | met |
+| function | 0 wrong codes | 0 | 0 | 0 | 0 | met |
+| levels | 7 mV or less | 2.06 | 2.06 | 1.69 | 2.81 | met |
+| offset_sigma | 2.5 mV or less, 40 seeds | 1.27 | 1.42 | 1.59 | | met |
+| overdrive | 0 wrong decisions | 0 | 0 | 0 | 0 | met |
+| wakeup | 50 ns or less | 38.1 | 38.3 | 38.3 | 37.9 | met |
+| pd_current | 2 µA or less | 0.047 | 0.046 | 0.052 | 0.095 | met |
+| power | 12 mW or less | 10.65 | | | | met |
+| model_levels (model against transistors, code 7) | 2 mV or less | 1.92 | 1.83 | 1.17 | 1.55 | met |
+| cmfb_phase_margin | 45 deg or more | 50.8 | 54.6 | 51.5 | 48.4 | met |
+| autozero_phase_margin | 45 deg or more | 73.8 | 75.9 | 78.1 | 78.5 | met |
+| startup | 50 ns or less | 25.9 | 30.5 | 23.8 | 22.5 | met |
 | logic_bench (Icarus) | 0 failures | 0 | | | | met |
 | logic_reset (Icarus, RTL and gates) | 0 unknown outputs | 0 | | | | met |
 | flow_violations (OpenROAD) | 0 | 0 | | | | met |
@@ -65,30 +62,32 @@ same figures except offset_sigma (0.88, 0.88 and 1.42 mV) and model_levels at ss
 | sizing_crossover_low | 44 to 46 mV | 44.42 | | | | met (calculation) |
 | sizing_crossover_high | 79 to 81 mV | 80.00 | | | | met (calculation) |
 | ladder_taps (the project's own row) | 1 mV or less | 0.40 | 0.36 | 0.35 | 0.46 | met |
+| gm_split (the project's own row) | 20 % or less | 8.3 | | | | met |
 | slice_decision (drawn slice, extracted) | 0 wrong or late decisions | 0 | 0 | 0 | 0 | met |
-| overdrive_250 (stretch) | 0 wrong decisions | | 7 | 2 | | missed |
-| wakeup_25 (stretch) | 25 ns or less | 38.0 | 38.2 | 38.2 | 37.9 | missed |
+| overdrive_250 (stretch) | 0 wrong decisions | | 0 | 0 | | met |
+| wakeup_25 (stretch) | 25 ns or less | 38.1 | 38.3 | 38.3 | 37.9 | missed |
 
 Levels are in mV from the ideal tap, phase margins in degrees, wake-up and start-up in
-ns, pd_current in µA and power in mW. The offset sigma is taken over the `vos_mv` values
-of the 40 seeds at each corner; `offset` runs at tt, ss_cold and ss_hot only. The
-overdrive errors count every wrong decision of every slice in the pattern; the 5 mV
-slice's own were 0 at every corner at both 200 and 250 MS/s. The flow rows are taken at
-the flow's own slow and fast corners. All four planted faults were caught in the same
-run: `logic_bubble_padding` by logic_bench, `ladder_segment_width` by ladder_taps,
-`latch_coupling_enable` by slice_decision and `slice_mim_via` by LVS.
+ns, pd_current in µA, power in mW and gm_split in percent. The offset sigma is taken over
+the `vos_mv` values of the 40 seeds at each corner; `offset` runs at tt, ss_cold and ss_hot
+only. The overdrive errors count every wrong decision of every slice in the pattern. The
+flow rows are taken at the flow's own slow and fast corners. All five planted faults were
+caught in the same run: `logic_bubble_padding` by logic_bench, `ladder_segment_width` by
+ladder_taps, `follower_old_current` by gm_split, `latch_coupling_enable` by
+slice_decision and `preamp_hold_plate` by LVS.
 
-Power is 0.7 % under its limit. The levels figure at ss_cold, 6.19 mV, is close to its
-limit. Its worst level is tap 1's, which the gm1 tail's headroom at the lowest tap sets.
-The other levels there sit 1.3 to 2.4 mV high, because gm1's input gate floats between
-the tap and input switches while its reference gate does not. A copy of the switches on
-the reference gate removed that offset at every corner but made more wrong decisions in
-the overdrive pattern at ss_cold, and was not taken (design notes, "gm1's reference gate
-switched like its input gate").
+`gm_split` compares the built gm1, gm2 and gm3 at tt and code 7 with the sizing script's
+split at the drawn capacitances (0.957, 0.965 and 0.213 mS built, 0.884, 1.041 and
+0.211 mS from the script at Cp1 90 fF, Coc 141 fF and CLatch 41 fF). On the slice
+extracted in all seven positions, `signoff sim` with the slice listed by its layout (a
+scratch copy of the configuration, commit 02dc461) gave an offset sigma of 1.49, 1.75 and
+2.07 mV at tt, ss_cold and ss_hot over 40 seeds, and no wrong decision in the overdrive
+pattern at tt, ss_cold and ss_hot at 200 and 250 MS/s (design notes, "The compact slice on
+its extraction"). The macro's benches do not yet run on the extraction; that stands in
+`signoff/pending` under `slice_layout`.
 
-The `startup` bench was also run once on two broken copies (`signoff sim` at tt, before
-the macro benches returned to the slice's schematic): with PD held high and with IREF
-removed, both gave 1000 ns, so both fail the row.
+The `startup` bench was run once on two broken copies of the third release (`signoff sim`
+at tt): with PD held high and with IREF removed, both gave 1000 ns, so both fail the row.
 
 ![Input at the macro pin and the code while VALID is high, tt, slice schematic, from make demo on commit c65cf78](doc/conversion.png)
 
@@ -169,7 +168,23 @@ in the design notes, "The compact slice". `make wire-loads` writes every net's e
 wire into the leaf schematics (`scripts/wire_loads.tcl`, generated file
 `scripts/schematics/wire_loads.tcl`), so the schematic benches see the drawn wiring.
 
-SLICE_SIGNOFF_TABLE
+`signoff run signoff/slice.toml` on this layout (in the CI run of commit 86021ad) ended
+SIGNOFF PASS:
+
+| check | result |
+|---|---|
+| DRC (KLayout deck of the kit, and Magic's full rules) | pass |
+| LVS (netgen, against the leaves' LVS netlists) | pass, CCLK and PD taken as joined by the level above |
+| extraction | wire capacitance only (parasitics "c") |
+| area | 8310 µm² (64.00 × 129.85 µm) |
+| slice_decision, extracted, 4 corners | 0 wrong or late decisions at each |
+| planted circuit fault `latch_coupling_enable` | caught by `slice_decision` |
+| planted layout fault `preamp_hold_plate` | caught by LVS |
+
+The circuit fault swaps the enables of the latch's coupling tri-states in the latch's
+schematic generator, in its schematic and in the layout script alike, so the drawn slice
+still matches its schematic and only the decisions show it. The layout fault leaves out
+the shelf that drops the hold capacitors' bottom plates to VSS.
 
 ## Trim
 
@@ -310,38 +325,34 @@ Other targets serve the design work and are not run by CI:
 
 ## Run time
 
-Time of each bench at tt in the CI run of commit c65cf78 (`.ci/run` on a clean clone, with
-an empty HOME, on a machine with 8 cores that ran one ngspice thread a simulation and
-nothing else), as the Tcl benches print it. Each figure is the wall time of one run while
-the other corners ran beside it, which is close to its CPU time. The plain decks (`pd`,
-`loops`, `ladder`, `slice_decision`) and `offset` print no time of their own.
+Time of each bench at tt in the CI run of commit 86021ad (`.ci/run` on a clean clone, with
+an empty HOME, on a machine with 8 cores that ran one ngspice thread a simulation, with one
+other simulation beside it for its first 11 minutes), as the Tcl benches print it. Each
+figure is the wall time of one run while the other corners ran beside it, which is close to
+its CPU time. The plain decks (`pd`, `loops`, `ladder`, `slice_decision`), `offset` and
+`gm_split` print no time of their own. Every command bench takes KLU with trapezoidal
+integration (design notes, "KLU with trapezoidal integration").
 
 | bench | runs at tt | time at tt | of which trim | corners |
 |---|---|---|---|---|
-| conv | 1 | 15.8 min | 2.7 min | 4 |
-| levels | 1 | 8.2 min | 2.7 min | 4 |
-| overdrive | 1 | 4.8 min | 2.8 min | 4, and 2 at 250 MS/s |
-| power | 1 | 6.5 min | | tt |
-| model | 1 | 6.1 min, of which 4.5 min the core's levels | | 4 |
-| startup | 1 | 1.2 min | | 4 |
+| conv | 1 | 9.7 min | 1.7 min | 4 |
+| levels | 1 | 6.4 min | 1.7 min | 4 |
+| overdrive | 1 | 3.0 min | 1.5 min | 4, and 2 at 250 MS/s |
+| power | 1 | 3.0 min | | tt |
+| model | 1 | 4.6 min, of which 3.3 min the core's levels | | 4 |
+| startup | 1 | 1.3 min | | 4 |
 | offset | 40 seeds | not printed | | 3 |
 | flow | 1 | about 1.5 min | | none |
 | logic, sizing | 1 | under 1 s | | none |
-| pd, loops, ladder | 1 | not printed | | 4 |
+| pd, loops, ladder, gm_split | 1 | not printed | | 4, and gm_split at tt |
 | slice_decision (drawn slice) | 1 | not printed | | 4 |
 
-`.ci/run` printed `ci: wall time 26 min 39 s, CPU time 192.3 min` for that run, within the
-200 CPU-minutes that CI may use; on a machine with 2 cores that is at least 96 minutes. It
-ended with the macro's SIGNOFF OPEN and the slice's SIGNOFF PASS. The margin is small.
-The CI run of commit 42ebf9d, on the same idle machine but before the offset search went
-from seven points over three rounds with four warm-up cycles to three points over four
-rounds with two, printed `ci: wall time 28 min 11 s, CPU time 201.1 min`, over the limit,
-and the run of commit 861a9ec printed 194.1 CPU-minutes for the same design. A run with
-two other simulations beside it (commit 37ca6a1) printed 205.8. The shorter search gave
-0.918, 0.872 and 1.436 mV over the 40 seeds at tt, ss_cold and ss_hot against 0.882, 0.876
-and 1.419 mV, and took about four fifths of the CPU time (two seeds at tt, 31.1 against
-39.2 s of user time). The `window`, `noise` and `preamp_memory` benches carry no row, so
-`signoff run` does not run them; `make window` and `make preamp-memory` do.
+`.ci/run` printed `ci: wall time 22 min 13 s, CPU time 136.1 min` for that run, within the
+200 CPU-minutes that CI may use; on a machine with 2 cores that is at least 68 minutes. It
+ended with the macro's and the slice's SIGNOFF PASS. The third release's last CI run
+(commit c65cf78, Sparse with gear) printed 192.3 CPU-minutes. The `window`, `noise`,
+`preamp_memory` and `residual` benches carry no row, so `signoff run` does not run them;
+`make window`, `make preamp-memory` and `make residual` do.
 
 The transients of `conv`, `levels`, `overdrive`, `offset`, the trim, `power` and `startup`
 take a 200 ps step, which also caps ngspice's internal step, and leave the latch and
