@@ -22,32 +22,8 @@ set session [::spice::start $deckPath [file join $dir levels.log]]
 
 # Interleave the taps so that each sample follows another tap's
 proc levels_runner {trials} {
-    global session period warmup taps samples
-    set count [llength [lindex $trials 0]]
-    set values {}
-    set watch {}
-    for {set i 0} {$i < $count} {incr i} {
-        foreach k $taps values_k $trials {
-            lappend values [lindex $values_k $i]
-            lappend watch $k
-        }
-    }
-    set filler [lindex $values end]
-    while {[llength $values] < $samples} {
-        lappend values $filler
-    }
-    set decided [run_staircase $session [lrange $values 0 [expr {[llength $watch] - 1}]] $watch $period $warmup]
-    set decisions {}
-    foreach k $taps {
-        set list_k {}
-        foreach d $decided w $watch {
-            if {$w == $k} {
-                lappend list_k $d
-            }
-        }
-        lappend decisions $list_k
-    }
-    return $decisions
+    global session period warmup taps
+    return [run_interleaved $session $trials $taps $period $warmup]
 }
 
 set brackets {}

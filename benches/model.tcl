@@ -194,24 +194,7 @@ set session [::spice::start $deckPath [file join $dir model_core.log]]
 # Interleave the taps so that each sample follows another tap's
 proc core_runner {trials} {
     global session period coreWarmup taps
-    set values {}
-    set watch {}
-    for {set i 0} {$i < [llength [lindex $trials 0]]} {incr i} {
-        foreach k $taps values_k $trials {
-            lappend values [lindex $values_k $i]
-            lappend watch $k
-        }
-    }
-    set decided [run_staircase $session $values $watch $period $coreWarmup]
-    return [lmap k $taps {
-        set list_k {}
-        foreach decision $decided w $watch {
-            if {$w == $k} {
-                lappend list_k $decision
-            }
-        }
-        set list_k
-    }]
+    return [run_interleaved $session $trials $taps $period $coreWarmup]
 }
 
 set brackets [lmap level $modelLevels {list [expr {$level - $coreSpan}] [expr {$level + $coreSpan}]}]

@@ -53,27 +53,8 @@ set session [::spice::start $deckPath [file join $dir residual.log]]
 
 # Interleave the three comparators' trials on the one input
 proc residual_runner {trials} {
-    global session period warmup watchers samples
-    set values {}
-    set watch {}
-    for {set i 0} {$i < [llength [lindex $trials 0]]} {incr i} {
-        foreach k $watchers values_k $trials {
-            lappend values [lindex $values_k $i]
-            lappend watch $k
-        }
-    }
-    set decided [run_staircase $session $values $watch $period $warmup]
-    set decisions {}
-    foreach k $watchers {
-        set list_k {}
-        foreach d $decided w $watch {
-            if {$w == $k} {
-                lappend list_k $d
-            }
-        }
-        lappend decisions $list_k
-    }
-    return $decisions
+    global session period warmup watchers
+    return [run_interleaved $session $trials $watchers $period $warmup]
 }
 
 set reference [ideal_tap $tap]

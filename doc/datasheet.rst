@@ -59,20 +59,25 @@ preamplifier integrates VIN against its tap from its input switch closing, short
 the CCLK rise, to the strobe, shortly after the CCLK fall. VIN must be settled over that
 whole window. The control captures the seven decisions on the next CLK fall, removes a
 single bubble, and registers CODE and VALID on the rising CLK edge two cycles after the
-sample. Change VIN 1 ns or more after the CCLK fall, inside auto-zero.
+sample. CCLK is internal, so the rule for VIN is given against CLK: VIN may start to move
+1.3 ns or more after a CLK fall, and must have settled, edge and 200 ohm settling included,
+by the input switch closing after the next CLK rise, that is about 0.5 ns after that rise
+at the fastest corner. The rule comes from the latest strobe (1.16 ns after the CLK fall,
+ss_cold) and the earliest input switch closing (0.98 ns after the CLK rise, ff_hot), less
+about 0.1 ns of edge and 0.4 ns of settling through 200 ohm.
 
 The window, measured from the macro's CLK by the ``window`` bench (one slice of seven from
-the leaves' netlists with the extracted phase wiring, the control as the kit's cells,
-top code), from ``make window`` on commit 097b0b1:
+the leaves' netlists with the drawn slice's extracted wire loads, the control as the kit's
+cells, top code), from ``make window`` on commit c94e078:
 
 ==================================  =======  =======  =======  =======
 figure                              tt       ss_cold  ss_hot   ff_hot
 ==================================  =======  =======  =======  =======
-CLK rise to input switch closing    1.51 ns  2.17 ns  2.02 ns  1.29 ns
-CLK fall to strobe                  1.06 ns  1.48 ns  1.47 ns  0.87 ns
-input switch closing to strobe      2.05 ns  1.81 ns  1.95 ns  2.09 ns
-equalise                            0.43 ns  0.59 ns  0.57 ns  0.39 ns
-auto-zero                           1.70 ns  1.50 ns  1.39 ns  1.86 ns
+CLK rise to input switch closing    1.15 ns  1.63 ns  1.55 ns  0.98 ns
+CLK fall to strobe                  0.83 ns  1.16 ns  1.15 ns  0.69 ns
+input switch closing to strobe      2.18 ns  2.03 ns  2.10 ns  2.21 ns
+equalise                            0.26 ns  0.34 ns  0.34 ns  0.23 ns
+auto-zero                           1.92 ns  1.76 ns  1.72 ns  2.01 ns
 ==================================  =======  =======  =======  =======
 
 Wake-up
@@ -107,26 +112,28 @@ which prints the pass vector and the code taken (``trim_code``). The trim return
 at every corner in the CI run of commit 86021ad.
 
 Active power at tt, 200 MS/s, the input swinging across every tap each cycle, from
-``make power-codes`` (``power`` bench, slice schematic) on commit 8c38652:
+``make power-codes`` (``power`` bench, slice schematic with the drawn slice's extracted
+wire loads) on commit 86021ad:
 
 ====  =========
 code  power, mW
 ====  =========
-0     10.60
-1     10.78
-2     10.97
-3     11.16
-4     11.35
-5     11.54
-6     11.72
-7     11.91
+0     9.37
+1     9.57
+2     9.74
+3     9.92
+4     10.11
+5     10.29
+6     10.47
+7     10.65
 ====  =========
 
-Each code step adds 0.19 mW of bias current. About 8 mW is switching power, most of it in
-the slices' phase drivers (a supply split of the ``power`` deck at code 7 gave 0.52 mA
-for one slice's phase drivers, 0.19 mA for its preamplifier, 0.10 mA for its follower and
-0.05 mA for its latch, and 0.41 mA for the control), so the power falls only a little with
-the code.
+Each code step adds about 0.18 mW of bias current. The phase drivers take most of the rest
+(a supply split of the ``power`` deck at code 7, ``make power-split`` on the same commit,
+gave 0.41 mA for one slice's phase drivers, 0.26 mA for its preamplifier, 0.02 mA for its
+follower and 0.09 mA for its latch, and 0.28 mA for the control), so the power falls only a
+little with the code. With the extracted slice in all seven positions the ``power`` bench
+gave 10.99 mW at code 7 (commit 02dc461's design).
 
 Performance
 -----------

@@ -586,6 +586,16 @@ The phase generators take 0.57 mA a slice, most of it the charge of about 1 pF o
 wiring a slice in the 402 um column. That sets where the redraw must save: the phase
 wiring, not the static current.
 
+The same split of the compact slice (``make power-split`` on commit 86021ad, slice
+schematic with the extraction's wire loads, KLU) gives 10.65 mW: phase generators 5.19,
+preamplifiers 3.25, latches 1.09, control 0.50, bias 0.40 and followers 0.24 mW. The phase
+generators now take 0.41 mA a slice; the preamplifiers take more than before (0.26 mA a
+slice against 0.19 mA), because gm2's tail carries the current that the followers gave up
+and the loads carry half of both tails. On the extraction in all seven positions the
+``power`` bench gave 10.99 mW at tt and code 7 (``signoff sim`` of commit 02dc461's design
+with the slice listed by its layout, Sparse with gear; the same run with KLU and trap and
+the supply split had not finished after 30 minutes and was stopped by its time limit).
+
 gm2 and the followers were exchanged
 ------------------------------------
 
@@ -753,3 +763,23 @@ residual`` on the schematic gives a residual of 4.1, 1.2 and 4.1 % and a gain of
 and 5.89 at tt, ss_cold and ss_hot (code 1, nominal devices), with nominal offsets of
 -0.53, +0.69 and -0.80 mV. At W 48 L 0.2 the latch's input pair still sets most of what
 is left (design notes, "The latch input pair set the offset").
+
+Auto-zero met the equalise at ff_hot
+------------------------------------
+
+With the compact slice's lighter phase wiring, ``make window`` found auto-zero closing
+0.5 ps before the equalise ended at ff_hot, and opening only 1.3 ps before the tap switch,
+where the column slice had left 53 ps. The pulse chain and the auto-zero gates had been
+sized for about 1 pF of phase wiring. OPENED's pull-up (M22p) is now W 1.5 from W 3, which
+holds auto-zero back until the equalise has ended, and the AZ and AZB drivers are stronger
+(M27n W 8 from W 4, M28p W 16 from W 12), so auto-zero ends ahead of SHT. The window then
+gives 80, 131, 109 and 48 ps from the equalise to auto-zero and 65, 79, 93 and 37 ps from
+auto-zero to the tap switch at tt, ss_cold, ss_hot and ff_hot (``make window`` on commit
+c94e078's design), with auto-zero 1.92, 1.76, 1.72 and 2.01 ns long. ``slice_decision``
+on the extraction made no wrong decision at any corner after the change.
+
+The sizing values now take the shortest auto-zero (1.72 ns, ss_hot) and the amplify phases
+from this window run, so M rose from 4.3 to 5.7 and the split moved towards gm2: gm1 is
+built 16.3 % over the split's and gm2 13.5 % under it, against 20 % for the row. gm1 is
+left at 0.96 mS because the gain at the strobe, which gm1 sets, divides the latch's
+offset.

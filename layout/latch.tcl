@@ -1,5 +1,7 @@
 # Follower and latch block
 
+source [file join [file dirname [info script]] geometry.tcl]
+
 namespace eval fl {
     variable netlists [file normalize [file join [file dirname [info script]] .. build lvs]]
     variable axis 32.0
@@ -38,20 +40,15 @@ proc fl::read_devices {name} {
 }
 
 # Snap to the 5 nm grid and paint relative to the block, in um
-proc fl::grid {value} {
-    return [expr {round($value * 200) / 200.0}]
+namespace eval fl {
+    namespace import ::geometry::grid ::geometry::um
 }
 
-proc fl::um {value} {
-    return [format %.3fum [grid $value]]
-}
-
+# Paint a rectangle in the block's own coordinates
 proc fl::rect {layer x1 y1 x2 y2} {
     variable x0
     variable y0
-    box values [um [expr {$x0 + min($x1, $x2)}]] [um [expr {$y0 + min($y1, $y2)}]] \
-        [um [expr {$x0 + max($x1, $x2)}]] [um [expr {$y0 + max($y1, $y2)}]]
-    paint $layer
+    geometry::rect $layer [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]
 }
 
 proc fl::centred {layer x y half_x half_y} {

@@ -1,5 +1,7 @@
 # Slice phase drivers
 
+source [file join [file dirname [info script]] geometry.tcl]
+
 namespace eval phases {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable netlist [file join $root build lvs phases.spice]
@@ -56,18 +58,8 @@ proc phases::read_netlist {} {
 }
 
 # Geometry helpers
-proc phases::grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc phases::um {value} {
-    return [format %.3fum [grid $value]]
-}
-
-proc phases::rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
+namespace eval phases {
+    namespace import ::geometry::grid ::geometry::um ::geometry::rect
 }
 
 proc phases::square {x y half} {

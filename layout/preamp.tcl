@@ -1,5 +1,7 @@
 # Preamplifier core layout
 
+source [file join [file dirname [info script]] geometry.tcl]
+
 namespace eval pa {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable netlist [file join $root build lvs preamp.spice]
@@ -70,20 +72,15 @@ namespace eval pa {
 }
 
 # Geometry helpers, in um on the 5 nm grid
-proc pa::grid {value} {
-    return [expr {round($value * 200) / 200.0}]
+namespace eval pa {
+    namespace import ::geometry::grid ::geometry::um
 }
 
-proc pa::um {value} {
-    return [format %.3fum [grid $value]]
-}
-
+# Paint a rectangle in the block's own coordinates
 proc pa::rect {layer x1 y1 x2 y2} {
     variable x0
     variable y0
-    box values [um [expr {$x0 + min($x1, $x2)}]] [um [expr {$y0 + min($y1, $y2)}]] \
-        [um [expr {$x0 + max($x1, $x2)}]] [um [expr {$y0 + max($y1, $y2)}]]
-    paint $layer
+    geometry::rect $layer [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]
 }
 
 proc pa::via {kind x y} {

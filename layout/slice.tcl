@@ -5,9 +5,7 @@ set outdir [file join $root build layout]
 foreach block {phases preamp latch} {
     source [file join $root layout $block.tcl]
 }
-if {[info exists ::env(RAVSLICE_PREAMP_LAYOUT)]} {
-    source $::env(RAVSLICE_PREAMP_LAYOUT)
-}
+source [file join $root layout geometry.tcl]
 
 # Slice frame, in um: seven slices abut at this pitch, mirror axis at half of it
 set width 64.0
@@ -18,23 +16,10 @@ set straps {VSS {0.2 1.4} VDD {2.8 4.2}}
 # Lanes on metal4, left and right, for the lines that cross the analog blocks
 set lanes {AZ {7.2 56.8} AZB {8.0 56.0} EQ {8.8 55.2} EQB {9.6 54.4}}
 
-proc grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc um {value} {
-    return [format %.3fum [grid $value]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
 proc via_at {kind x y} {
     set half [dict get {via1 0.13 via2 0.14 via3 0.16} $kind]
-    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
-        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    box values [geometry::um [expr {$x - $half}]] [geometry::um [expr {$y - $half}]] \
+        [geometry::um [expr {$x + $half}]] [geometry::um [expr {$y + $half}]]
     sky130::${kind}_draw
 }
 
@@ -43,8 +28,8 @@ proc rail_stack {x y} {
     via_at via1 $x $y
     via_at via2 $x $y
     via_at via3 $x $y
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    geometry::rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    geometry::rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
 # Centre y of every full-width rail of a net in a block, relative to the block
@@ -110,7 +95,7 @@ dict for {net span} $straps {
     }
     lassign $span x1 x2
     foreach {left right} [list $x1 $x2 [expr {$width - $x2}] [expr {$width - $x1}]] {
-        rect metal4 $left 0 $right $height
+        geometry::rect metal4 $left 0 $right $height
         foreach y $kept {
             rail_stack [expr {0.5 * ($left + $right)}] $y
         }
@@ -129,17 +114,17 @@ dict for {net xs} $lanes {
     set high [expr {$plY0 + [lindex $pin 2] + 0.2}]
     set low [expr {[dict get $blocks pa y0] + [dict get $blocks pa lanes $net] - 0.2}]
     foreach x $xs {
-        rect metal4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+        geometry::rect metal4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
     }
 }
 # The blocks' via3 on those buses keep a metal4 stub of the minimum area
 foreach net {CCLK PD} xs {{5.6 58.4} {6.4 57.6}} {
     set bus_y [expr {$plY0 + [lindex [block_pin [dict get $blocks pl] $net metal3] 2]}]
-    rect metal3 0 [expr {$bus_y - 0.2}] $width [expr {$bus_y + 0.2}]
+    geometry::rect metal3 0 [expr {$bus_y - 0.2}] $width [expr {$bus_y + 0.2}]
     foreach block {pi pl} {
         set stub_y [expr {[dict get $blocks $block y0] + [lindex [block_pin [dict get $blocks $block] $net metal3] 2]}]
         foreach x $xs {
-            rect metal4 [expr {$x - 0.15}] [expr {$stub_y - 0.45}] [expr {$x + 0.15}] [expr {$stub_y + 0.45}]
+            geometry::rect metal4 [expr {$x - 0.15}] [expr {$stub_y - 0.45}] [expr {$x + 0.15}] [expr {$stub_y + 0.45}]
         }
     }
 }
@@ -179,7 +164,7 @@ foreach port $ports {
     }
     foreach label $boxes {
         lassign $label x1 y1 x2 y2 layer direction
-        box values [um $x1] [um $y1] [um $x2] [um $y2]
+        box values [geometry::um $x1] [geometry::um $y1] [geometry::um $x2] [geometry::um $y2]
         label $port $direction $layer
         port make $index
     }
@@ -189,7 +174,7 @@ puts [format "slice layout: %.2f um wide, %.2f um high, %.0f um2" $width $height
 
 # Write the GDS before the DRC check, because after a drc(full) check Magic
 # writes the resistors without their RPM implant
-box values 0 0 [um $width] [um $height]
+box values 0 0 [geometry::um $width] [geometry::um $height]
 property FIXED_BBOX "0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]"
 file mkdir $outdir
 gds write [file join $outdir slice.gds]

@@ -124,6 +124,29 @@ proc run_staircase {session values watch period warmup} {
     return $decisions
 }
 
+# Run the trials of several slices on one input, interleaved so that each sample follows
+# another slice's, and return each slice's decisions in the order of its trials
+proc run_interleaved {session trials slices period warmup} {
+    set values {}
+    set watch {}
+    for {set i 0} {$i < [llength [lindex $trials 0]]} {incr i} {
+        foreach k $slices values_k $trials {
+            lappend values [lindex $values_k $i]
+            lappend watch $k
+        }
+    }
+    set decided [run_staircase $session $values $watch $period $warmup]
+    return [lmap k $slices {
+        set list_k {}
+        foreach decision $decided w $watch {
+            if {$w == $k} {
+                lappend list_k $decision
+            }
+        }
+        set list_k
+    }]
+}
+
 # Trim walk: one slice at its own tap per circuit, all in one session
 # Each circuit keeps no internal deck once the next is loaded, so the runner sets the code
 # and the input with alter, not alterparam. The transient starts from the operating point

@@ -98,30 +98,34 @@ rise, to the strobe, shortly after the CCLK fall. VIN must therefore be settled 
 whole window. The control makes CCLK from CLK through its clock gate and a clkbuf_16, so
 the window, measured from the macro's CLK, moves with the corner. The table gives it from
 the `window` bench at the four corners, run as `make window` runs it (one slice of seven
-from the leaves' netlists with the extracted phase wiring, the control as the kit's
-cells, 200 MS/s, top code), on commit 097b0b1.
+from the leaves' netlists with the drawn slice's extracted wire loads, the control as the
+kit's cells, 200 MS/s, top code), on commit c94e078.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| CLK rise to input switch closing | 1.51 ns | 2.17 ns | 2.02 ns | 1.29 ns |
-| CLK fall to strobe | 1.06 ns | 1.48 ns | 1.47 ns | 0.87 ns |
-| CCLK fall to strobe | 0.34 ns | 0.51 ns | 0.46 ns | 0.29 ns |
-| CCLK fall to input switch opening | 0.64 ns | 0.92 ns | 0.86 ns | 0.56 ns |
-| input switch closing to strobe | 2.05 ns | 1.81 ns | 1.95 ns | 2.09 ns |
-| non-overlap, tap to input switch | 202 ps | 264 ps | 261 ps | 198 ps |
-| non-overlap, input to tap switch | 200 ps | 267 ps | 254 ps | 199 ps |
-| equalise | 0.43 ns | 0.59 ns | 0.57 ns | 0.39 ns |
-| auto-zero | 1.70 ns | 1.50 ns | 1.39 ns | 1.86 ns |
+| CLK rise to input switch closing | 1.15 ns | 1.63 ns | 1.55 ns | 0.98 ns |
+| CLK fall to strobe | 0.83 ns | 1.16 ns | 1.15 ns | 0.69 ns |
+| CCLK fall to strobe | 0.22 ns | 0.32 ns | 0.30 ns | 0.20 ns |
+| CCLK fall to input switch opening | 0.48 ns | 0.68 ns | 0.63 ns | 0.43 ns |
+| input switch closing to strobe | 2.18 ns | 2.03 ns | 2.10 ns | 2.21 ns |
+| non-overlap, tap to input switch | 154 ps | 201 ps | 201 ps | 154 ps |
+| non-overlap, input to tap switch | 159 ps | 209 ps | 201 ps | 158 ps |
+| equalise | 0.26 ns | 0.34 ns | 0.34 ns | 0.23 ns |
+| equalise to auto-zero | 80 ps | 131 ps | 109 ps | 48 ps |
+| auto-zero to tap switch opening | 65 ps | 79 ps | 93 ps | 37 ps |
+| auto-zero | 1.92 ns | 1.76 ns | 1.72 ns | 2.01 ns |
 
 The bench fails when an edge is missing, when the two switch pairs overlap or leave less
 than 80 ps between them, when the input switch is closed across the CCLK fall or the
 strobe comes before it, when the amplify phase is shorter than 1.5 ns, or when
 equalisation and auto-zero come out of order. Every figure above is judged and passed.
 
-The benches change VIN 1 ns or more after the CCLK fall, inside auto-zero. `conv` and
-`power` change it 2.2 ns after the CLK fall, and `conv` prints the gap that it sees
-(1.12 to 1.65 ns after the CCLK fall over the four corners in the run above) and fails
-below 0.9 ns. The core benches (`levels`, `overdrive`, `offset` and the trim) drive CCLK
+Against CLK, VIN may start to move 1.3 ns or more after a CLK fall (the latest strobe is
+1.16 ns after it, at ss_cold) and must have settled, its 100 ps edge and about 0.4 ns of
+settling through 200 Ω included, by the input switch closing after the next CLK rise
+(0.98 ns after it at the earliest, ff_hot). The benches change VIN 1 ns or more after the
+CCLK fall, inside auto-zero. `conv` and `power` change it 2.2 ns after the CLK fall, and
+`conv` prints the gap that it sees after the CCLK fall and fails below 0.9 ns. The core benches (`levels`, `overdrive`, `offset` and the trim) drive CCLK
 from their clock through one clkbuf_16 without the control's clock gate and change VIN
 1.7 ns after their clock falls; their own gap was not measured. `slice_decision` changes
 VIN 1.2 ns after its clock falls, sooner after the strobe than the other benches.
