@@ -92,7 +92,7 @@ phase began after the count. The count is set for code 1 at the slowest corner.
 .. image:: wakeup.png
 
 The plot is the first wake-up of the ``conv`` bench at tt, code 1, slice schematic, from
-the CI run of commit 86021ad, drawn by ``make datasheet-plots``. VALID rose 38.1 ns after
+the CI run of commit b678a72, drawn by ``make datasheet-plots``. VALID rose 38.1 ns after
 PD fell there, and 37.9 to 38.3 ns at the other corners (row wakeup, limit 50 ns).
 
 Bias code and trim
@@ -109,7 +109,7 @@ and ``overdrive`` benches run it before they measure, for example::
     signoff sim signoff/ravslice.toml overdrive --corner tt
 
 which prints the pass vector and the code taken (``trim_code``). The trim returned code 1
-at every corner in the CI run of commit 86021ad.
+at every corner in the CI run of commit b678a72.
 
 Active power at tt, 200 MS/s, the input swinging across every tap each cycle, from
 ``make power-codes`` (``power`` bench, slice schematic with the drawn slice's extracted
@@ -139,7 +139,7 @@ Performance
 -----------
 
 Rows of the specification at every corner, from the ``signoff run`` of
-``signoff/ravslice.toml`` in the CI run of commit 86021ad. The slice is simulated from its
+``signoff/ravslice.toml`` in the CI run of commit b678a72. The slice is simulated from its
 leaves' xschem netlists (schematic), which carry the drawn slice's extracted wire loads, in
 every macro bench; ``slice_decision`` runs on the drawn and extracted slice. Conversions,
 levels and overdrive run at the trimmed code 1.
@@ -149,13 +149,13 @@ row                      limit                      tt     ss_cold  ss_hot  ff_h
 =======================  =========================  =====  =======  ======  ======  ==========
 function_tt              0 wrong codes              0                               schematic
 function                 0 wrong codes              0      0        0       0       schematic
-levels, mV               7 or less                  2.06   2.06     1.69    2.81    schematic
-offset_sigma, mV         2.5 or less, 40 seeds      1.27   1.42     1.59            schematic
+levels, mV               7 or less                  2.06   2.81     2.81    2.81    schematic
+offset_sigma, mV         2.5 or less, 40 seeds      1.26   1.38     1.58            schematic
 offset_sigma, mV         2.5 or less, 40 seeds      1.49   1.75     2.07            extracted
 overdrive                0 wrong decisions          0      0        0       0       schematic
 wakeup, ns               50 or less                 38.1   38.3     38.3    37.9    schematic
-pd_current, uA           2 or less                  0.047  0.046    0.052   0.095   schematic
-power, mW                12 or less                 10.65                           schematic
+pd_current, uA           2 or less                  0.047  0.046    0.052   0.098   schematic
+power, mW                12 or less                 10.72                           schematic
 cmfb phase margin, deg   45 or more                 50.8   54.6     51.5    48.4    schematic
 autozero phase margin    45 or more                 73.8   75.9     78.1    78.5    schematic
 startup, ns              50 or less                 25.9   30.5     23.8    22.5    schematic
@@ -175,7 +175,7 @@ Rows of the model, the logic and the control's layout flow, from the same run:
 =======================  =====================  ===========================================
 row                      limit                  result
 =======================  =====================  ===========================================
-model_levels, mV         2 or less              1.92, 1.83, 1.17 and 1.55 at tt, ss_cold, ss_hot and ff_hot (model against the transistors, code 7)
+model_levels, mV         2 or less              1.55, 1.55, 1.55 and 1.73 at tt, ss_cold, ss_hot and ff_hot (model against the transistors, code 7)
 logic_bench              0 failures             0 (Icarus, RTL inside the model)
 logic_reset              0 unknown outputs      0 (Icarus, RTL and gate-level netlist)
 flow_violations          0                      0 (OpenROAD, sky130hd)
@@ -194,7 +194,7 @@ of the same CI run (slice schematic), drawn by ``make datasheet-plots``.
 
 Offset after auto-zero of one slice at code 1 over the 40 seeds of each corner, from the
 ``offset`` bench of the same CI run (slice schematic). At ss_cold the seeds centre on
-+1.97 mV, the slice's systematic offset there (+0.46 mV at tt, -0.06 mV at ss_hot).
++2.12 mV, the slice's systematic offset there (+0.41 mV at tt, +0.05 mV at ss_hot).
 
 Noise
 -----
@@ -232,8 +232,8 @@ after PD falls), passed to the model as the ``PARAMETERS`` parameter or through 
 the project's harnesses do. The kick moves each level by the sum of the other taps'
 distance from its own tap times the kick a volt: about -3 mV at tap 1 and +3 mV at tap 7.
 The ``model`` bench compares the model's levels with those of the whole analog core at
-code 7 (row model_levels, within 2 mV); it gave 1.92, 1.83, 1.17 and 1.55 mV at tt,
-ss_cold, ss_hot and ff_hot in the CI run of commit 86021ad (slice schematic).
+code 7 (row model_levels, within 2 mV); it gave 1.55, 1.55, 1.55 and 1.73 mV at tt,
+ss_cold, ss_hot and ff_hot in the CI run of commit b678a72 (slice schematic).
 
 Layout
 ------
@@ -255,8 +255,8 @@ Limitations
 
 - The macro benches simulate the slice schematic, which carries the drawn slice's
   extracted wire loads. On the extraction in all seven positions the offset sigma is
-  1.49, 1.75 and 2.07 mV at tt, ss_cold and ss_hot (40 seeds), against 1.27, 1.42 and
-  1.59 mV on the schematic.
+  1.49, 1.75 and 2.07 mV at tt, ss_cold and ss_hot (40 seeds, commit 02dc461), against
+  1.26, 1.38 and 1.58 mV on the schematic.
 - The seven slices kick VIN through its 200 ohm source when their input switches close,
   which moves the end levels by about 3 mV against a slice alone; the levels row, which
   sees it, is met.

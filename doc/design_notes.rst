@@ -722,7 +722,8 @@ slice alone. With VIN held at the lowest tap its mean over the amplify phase lie
 3.5 mV above the source (the ``model`` bench's new kickback run). The model now shifts
 each level by that kick a volt times the sum of the other taps' distance from its own tap
 (``::model::kick_shifts``), and gives 1.92, 1.83, 1.17 and 1.55 mV at tt, ss_cold,
-ss_hot and ff_hot (KLU with trap). The kick itself stays in the circuit: the transition
+ss_hot and ff_hot (KLU with trap, ``signoff sim`` on the design of commit 02dc461), and
+1.55, 1.55, 1.55 and 1.73 mV in the CI run of commit b678a72. The kick itself stays in the circuit: the transition
 error budget gives kickback 1 mV, and the levels row, which sees it, is met with 2.81 mV
 at worst.
 

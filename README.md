@@ -33,7 +33,7 @@ control is synthesised onto sky130_fd_sc_hd and simulated as the kit's cells.
 ## Results
 
 The figures below come from the `signoff run signoff/ravslice.toml` that `.ci/run` made on
-a clean clone of commit 86021ad, with the slice simulated from its leaves' xschem netlists
+a clean clone of commit b678a72, with the slice simulated from its leaves' xschem netlists
 (which carry the drawn slice's extracted wire loads), the control as the kit's cells, and
 every conversion, level and overdrive run at the code that its own trim returned (code 1
 at every corner). The `slice_decision` row comes from the `signoff run signoff/slice.toml`
@@ -44,13 +44,13 @@ datasheet, `doc/datasheet.rst`, gives the figures with the plots.
 |---|---|---|---|---|---|---|
 | function_tt | 0 wrong codes | 0 | | | | met |
 | function | 0 wrong codes | 0 | 0 | 0 | 0 | met |
-| levels | 7 mV or less | 2.06 | 2.06 | 1.69 | 2.81 | met |
-| offset_sigma | 2.5 mV or less, 40 seeds | 1.27 | 1.42 | 1.59 | | met |
+| levels | 7 mV or less | 2.06 | 2.81 | 2.81 | 2.81 | met |
+| offset_sigma | 2.5 mV or less, 40 seeds | 1.26 | 1.38 | 1.58 | | met |
 | overdrive | 0 wrong decisions | 0 | 0 | 0 | 0 | met |
 | wakeup | 50 ns or less | 38.1 | 38.3 | 38.3 | 37.9 | met |
-| pd_current | 2 µA or less | 0.047 | 0.046 | 0.052 | 0.095 | met |
-| power | 12 mW or less | 10.65 | | | | met |
-| model_levels (model against transistors, code 7) | 2 mV or less | 1.92 | 1.83 | 1.17 | 1.55 | met |
+| pd_current | 2 µA or less | 0.047 | 0.046 | 0.052 | 0.098 | met |
+| power | 12 mW or less | 10.72 | | | | met |
+| model_levels (model against transistors, code 7) | 2 mV or less | 1.55 | 1.55 | 1.55 | 1.73 | met |
 | cmfb_phase_margin | 45 deg or more | 50.8 | 54.6 | 51.5 | 48.4 | met |
 | autozero_phase_margin | 45 deg or more | 73.8 | 75.9 | 78.1 | 78.5 | met |
 | startup | 50 ns or less | 25.9 | 30.5 | 23.8 | 22.5 | met |
@@ -62,7 +62,7 @@ datasheet, `doc/datasheet.rst`, gives the figures with the plots.
 | sizing_crossover_low | 44 to 46 mV | 44.42 | | | | met (calculation) |
 | sizing_crossover_high | 79 to 81 mV | 80.00 | | | | met (calculation) |
 | ladder_taps (the project's own row) | 1 mV or less | 0.40 | 0.36 | 0.35 | 0.46 | met |
-| gm_split (the project's own row) | 20 % or less | 8.3 | | | | met |
+| gm_split (the project's own row) | 20 % or less | 16.3 | | | | met |
 | slice_decision (drawn slice, extracted) | 0 wrong or late decisions | 0 | 0 | 0 | 0 | met |
 | overdrive_250 (stretch) | 0 wrong decisions | | 0 | 0 | | met |
 | wakeup_25 (stretch) | 25 ns or less | 38.1 | 38.3 | 38.3 | 37.9 | missed |
@@ -77,8 +77,9 @@ ladder_taps, `follower_old_current` by gm_split, `latch_coupling_enable` by
 slice_decision and `preamp_hold_plate` by LVS.
 
 `gm_split` compares the built gm1, gm2 and gm3 at tt and code 7 with the sizing script's
-split at the drawn capacitances (0.957, 0.965 and 0.213 mS built, 0.884, 1.041 and
-0.211 mS from the script at Cp1 90 fF, Coc 141 fF and CLatch 41 fF). On the slice
+split at the drawn capacitances (0.957, 0.965 and 0.213 mS built, 0.823, 1.117 and
+0.196 mS from the script at Cp1 90 fF, Coc 141 fF, CLatch 41 fF and M 5.7 from the
+1.72 ns auto-zero at ss_hot). On the slice
 extracted in all seven positions, `signoff sim` with the slice listed by its layout (a
 scratch copy of the configuration, commit 02dc461) gave an offset sigma of 1.49, 1.75 and
 2.07 mV at tt, ss_cold and ss_hot over 40 seeds, and no wrong decision in the overdrive
@@ -172,7 +173,7 @@ in the design notes, "The compact slice". `make wire-loads` writes every net's e
 wire into the leaf schematics (`scripts/wire_loads.tcl`, generated file
 `scripts/schematics/wire_loads.tcl`), so the schematic benches see the drawn wiring.
 
-`signoff run signoff/slice.toml` on this layout (in the CI run of commit 86021ad) ended
+`signoff run signoff/slice.toml` on this layout (in the CI run of commit b678a72) ended
 SIGNOFF PASS:
 
 | check | result |
@@ -329,34 +330,36 @@ Other targets serve the design work and are not run by CI:
 
 ## Run time
 
-Time of each bench at tt in the CI run of commit 86021ad (`.ci/run` on a clean clone, with
-an empty HOME, on a machine with 8 cores that ran one ngspice thread a simulation, with one
-other simulation beside it for its first 11 minutes), as the Tcl benches print it. Each
-figure is the wall time of one run while the other corners ran beside it, which is close to
-its CPU time. The plain decks (`pd`, `loops`, `ladder`, `slice_decision`), `offset` and
-`gm_split` print no time of their own. Every command bench takes KLU with trapezoidal
-integration (design notes, "KLU with trapezoidal integration").
+Time of each bench at tt in the CI run of commit b678a72 (`.ci/run` on a clean clone, with
+an empty HOME, on a machine with 8 cores that ran one ngspice thread a simulation and
+nothing else), as the Tcl benches print it. Each figure is the wall time of one run while
+the other corners ran beside it, which is close to its CPU time. The plain decks (`pd`,
+`loops`, `ladder`, `slice_decision`), `offset` and `gm_split` print no time of their own.
+Every command bench takes KLU with trapezoidal integration (design notes, "KLU with
+trapezoidal integration").
 
 | bench | runs at tt | time at tt | of which trim | corners |
 |---|---|---|---|---|
-| conv | 1 | 9.7 min | 1.7 min | 4 |
-| levels | 1 | 6.4 min | 1.7 min | 4 |
-| overdrive | 1 | 3.0 min | 1.5 min | 4, and 2 at 250 MS/s |
-| power | 1 | 3.0 min | | tt |
-| model | 1 | 4.6 min, of which 3.3 min the core's levels | | 4 |
-| startup | 1 | 1.3 min | | 4 |
+| conv | 1 | 7.9 min | 1.5 min | 4 |
+| levels | 1 | 4.8 min | 1.5 min | 4 |
+| overdrive | 1 | 2.3 min | 1.3 min | 4, and 2 at 250 MS/s |
+| power | 1 | 2.8 min | | tt |
+| model | 1 | 4.0 min, of which 3.0 min the core's levels | | 4 |
+| startup | 1 | 1.1 min | | 4 |
 | offset | 40 seeds | not printed | | 3 |
 | flow | 1 | about 1.5 min | | none |
 | logic, sizing | 1 | under 1 s | | none |
 | pd, loops, ladder, gm_split | 1 | not printed | | 4, and gm_split at tt |
 | slice_decision (drawn slice) | 1 | not printed | | 4 |
 
-`.ci/run` printed `ci: wall time 22 min 13 s, CPU time 136.1 min` for that run, within the
-200 CPU-minutes that CI may use; on a machine with 2 cores that is at least 68 minutes. It
-ended with the macro's and the slice's SIGNOFF PASS. The third release's last CI run
-(commit c65cf78, Sparse with gear) printed 192.3 CPU-minutes. The `window`, `noise`,
-`preamp_memory` and `residual` benches carry no row, so `signoff run` does not run them;
-`make window`, `make preamp-memory` and `make residual` do.
+`.ci/run` printed `ci: wall time 16 min 57 s, CPU time 114.5 min` for that run, within the
+200 CPU-minutes that CI may use; on a machine with 2 cores that is at least 57 minutes. It
+ended with the macro's and the slice's SIGNOFF PASS. The run of commit 86021ad, before the
+phase drivers' last change, printed 136.1 CPU-minutes with one other simulation beside it
+for its first 11 minutes, and the third release's last CI run (commit c65cf78, Sparse
+with gear) printed 192.3. The `window`, `noise`, `preamp_memory` and `residual` benches
+carry no row, so `signoff run` does not run them; `make window`, `make preamp-memory` and
+`make residual` do.
 
 The transients of `conv`, `levels`, `overdrive`, `offset`, the trim, `power` and `startup`
 take a 200 ps step, which also caps ngspice's internal step, and leave the latch and
