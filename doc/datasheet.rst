@@ -41,7 +41,8 @@ VIN                     in         input, sampled while CCLK is high
 VREFH, VREFL            in         ladder ends; their current is not counted in power-down
 IREF                    in         reference current into the bias diode
 CLK                     in         conversion clock; may keep running in power-down
-PD                      in         1 is power-down, asynchronous
+PD                      in         1 is power-down, asynchronous; the control's only reset:
+                                   hold at 1 while VDD ramps up (see "Wake-up")
 BIAS2, BIAS1, BIAS0     in         bias code, I(code) = (14 + code)/21 of the top current
 CODE2, CODE1, CODE0     out        code of the sample two rising CLK edges earlier
 VALID                   out        1 while CODE holds a converted sample; CODE is 0 while VALID is 0
@@ -88,6 +89,12 @@ falls, the bias block charges its gate lines with a short boost, the control rel
 reset through a two-stage synchroniser, counts three CLK cycles while every slice
 auto-zeroes, and then runs conversions. VALID rises with the first code whose amplify
 phase began after the count. The count is set for code 1 at the slowest corner.
+
+PD is the control's only reset: the synchroniser, the wake-up counter, the slice-clock
+enable, the amplify and capture flags and the output register all take their reset from
+it. Hold PD at 1 while VDD ramps up and until VDD is within 1.7 to 1.9 V. With PD at 0 at
+power-up those flops start in any state, and VALID can rise with a code that no sample
+made.
 
 .. image:: wakeup.png
 

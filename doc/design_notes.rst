@@ -282,10 +282,13 @@ Trim passes codes that fail in the whole core
 ---------------------------------------------
 
 The trim runs the overdrive pattern one tap at a time, with one slice in each deck. On
-the extracted slice at tt it passed every code and returned code 1, and the
-``overdrive`` bench then found seven wrong decisions at that code with all seven slices
-on the same VIN. The trim does not see the other slices' kickback on VIN through its
-200 ohm source, nor the shared bias lines under seven slices. This is still open.
+the second release's extracted column slice at tt it passed every code and returned
+code 1, and the ``overdrive`` bench then found seven wrong decisions at that code with
+all seven slices on the same VIN. The trim does not see the other slices' kickback on
+VIN through its 200 ohm source, nor the shared bias lines under seven slices. The
+``overdrive`` bench is the whole-core check of the trimmed code: on the compact slice,
+extracted in all seven positions, it made no wrong decision at tt, ss_cold and ss_hot
+(commit 02dc461, "The compact slice on its extraction").
 
 Preamplifier outputs routed side by side
 ----------------------------------------

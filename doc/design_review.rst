@@ -4,9 +4,9 @@ Design review
 The plan of ravslice was reviewed before any circuit was drawn. The reviewers worked
 concrete cases through it by hand, from the kit's model cards and Liberty files, and
 reported only faults that they could show. Nothing was simulated in that review. A
-second reading of the plan and the specification added the last row. The table keeps
-each failing case, its severity, the fix that the design carries, and the bench in
-this project that covers it.
+second reading of the plan and the specification added row 9; rows 10 to 23 were added
+later, while the design was built and run. The table keeps each failing case, its
+severity, the fix that the design carries, and the bench in this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +226,9 @@ once more. These are the cases found there.
      - ``errors`` counts every wrong decision in the pattern, with the 5 mV ones
        printed beside it.
      - Rows overdrive and overdrive_250.
+   * - 23
+     - With PD low during the VDD ramp, the control starts in any state; VALID can
+       rise with a code no sample made.
+     - moderate
+     - Datasheet: PD, the only reset, stays high until VDD is in range.
+     - No bench ramps VDD.

@@ -203,9 +203,10 @@ no code passes it returns 7 and says so. It prints the pass vector, for example
 run the trim themselves and measure at the code that it returns.
 
 The trim runs each tap in its own deck with one slice, which makes it fast but blind to
-the other six slices on the same VIN. On the extracted slice at tt it returned code 1,
-at which the whole core then made seven wrong decisions (design notes, "Trim passes codes
-that fail in the whole core").
+the other six slices' kickback on the same VIN. The `overdrive` bench then runs the
+pattern on the whole core at the code that the trim returns; with the slice extracted in
+all seven positions it made no wrong decision at tt, ss_cold and ss_hot (`signoff sim` on a
+scratch copy of the configuration, commit 02dc461).
 
 ## The model
 
@@ -274,7 +275,7 @@ step is not run, because it fails as installed.
 | VREFH, VREFL | in | 0.98 V, 0.82 V | ladder ends; their current is not counted in power-down |
 | IREF | in | 20 µA sunk | into the bias diode, which keeps its path to VSS in power-down |
 | CLK | in | 200 MHz, 50 % duty | may keep running in power-down |
-| PD | in | 1 is power-down | asynchronous |
+| PD | in | 1 is power-down | asynchronous; the control's only reset, so hold PD at 1 while VDD ramps up and until VDD is within its range: with PD at 0 at power-up, VALID can rise with a code that no sample made |
 | BIAS2, BIAS1, BIAS0 | in | static | bias code, I(code) = (14 + code)/21 of the top current |
 | CODE2, CODE1, CODE0, VALID | out | | registered on the rising CLK edge, all 0 while not valid |
 
